@@ -24,6 +24,15 @@ Vrst rst_n 0 pwl(0 0 2.1u 0 2.101u {vdd})
 Ven en 0 pwl(0 0 1u {vdd})
 Vdem dem_en 0 pwl(0 0 1u {vdd})
 
+* STEP GUARD
+* Bench only. ngspice puts no charge bound on the latch's femtofarad nodes, so a gear step can
+* outlast several regeneration time constants and resolve the latch the wrong way. This source
+* senses the comparator clock and both regeneration nodes, loads none of them, and its 1 GHz
+* curvature holds the step to 40 to 150 ps only while the comparator evaluates and is undecided.
+Bguard guard 0 V = (v(xmacro.xcore.comp_clk_b) > {vdd/2})
++ * (abs(v(xmacro.xcore.xcomparator.op) - v(xmacro.xcore.xcomparator.on)) < {vdd/2}) * sin(2*pi*1e9*time)
+Cguard guard 0 1p
+
 xmacro vinp vinn vref vdda vddd 0 clk rst_n en mode dem_en
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done
 + pointer4 pointer3 pointer2 pointer1 pointer0 clearshuffle_macro

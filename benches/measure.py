@@ -107,20 +107,77 @@ def mean_power(time, volts, amps, start, stop):
 
 CODES = [f"v(code{bit})" for bit in range(9, -1, -1)]
 POINTERS = [f"v(pointer{bit})" for bit in range(4, -1, -1)]
-RECORD = ["v(source_p)", "v(source_n)", "v(xmacro.track_b)", "v(done)", *CODES, *POINTERS]
+COMPARATOR = {"top_p": "v(xmacro.xcore.top_p)", "top_n": "v(xmacro.xcore.top_n)",
+              "clock": "v(xmacro.xcore.comp_clk_b)", "comp_p": "v(xmacro.comp_p)", "comp_n": "v(xmacro.comp_n)",
+              "op": "v(xmacro.xcore.xcomparator.op)", "on": "v(xmacro.xcore.xcomparator.on)"}
+RECORD = ["v(source_p)", "v(source_n)", "v(xmacro.track_b)", "v(done)", *CODES, *POINTERS, *COMPARATOR.values()]
+DECISION_MARGIN = 0.5e-3     # volts of held top-plate difference
+DECISION_LEAD = 1e-9         # the decision is read this long before the comparator clock falls
 
 
-def conversions(path, vdd):
-    """The differential source voltage and every conversion of a whole-circuit record."""
-    time, columns = read_table(path, RECORD)
-    differential = columns["v(source_p)"] - columns["v(source_n)"]
-    return time, differential, frames(time, columns, vdd, CODES, POINTERS)
+def decisions(time, columns, vdd):
+    """Every comparator decision as (clock rise, held top-plate difference, decided sign).
+
+    The held difference is read at the rise of the comparator clock and the decision
+    shortly before its fall. The sign is 0 where the regeneration nodes had not
+    parted by half the supply or the two buffered outputs do not disagree.
+    """
+    probe = {key: columns[name] for key, name in COMPARATOR.items()}
+    threshold = vdd / 2
+    rises = crossings(time, probe["clock"], threshold, rising=True)
+    falls = crossings(time, probe["clock"], threshold, rising=False)
+    result = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            continue
+        held = np.interp(rise, time, probe["top_p"]) - np.interp(rise, time, probe["top_n"])
+        read = later[0] - DECISION_LEAD
+        level = {key: np.interp(read, time, probe[key]) for key in ("comp_p", "comp_n", "op", "on")}
+        sign = 0
+        if abs(level["op"] - level["on"]) > threshold:
+            if level["comp_p"] > threshold > level["comp_n"]:
+                sign = 1
+            elif level["comp_n"] > threshold > level["comp_p"]:
+                sign = -1
+        result.append((rise, held, sign))
+    return result
 
 
-def print_frames(time, differential, converted):
-    print("frame  sampled_us  input_v  code  pointer")
-    for index, (sampled, code, pointer) in enumerate(converted):
-        print(f"{index:5d}  {sampled * 1e6:10.3f}  {np.interp(sampled, time, differential):+7.4f}  {code:4d}  {pointer:7d}")
+def wrong_decisions(decided):
+    """Decisions against the sign of a held difference larger than the margin."""
+    return [(rise, held, sign) for rise, held, sign in decided
+            if abs(held) > DECISION_MARGIN and sign != (1 if held > 0 else -1)]
+
+
+class Record:
+    """A whole-circuit record: its columns, the differential source, every frame and every decision."""
+
+    def __init__(self, path, vdd, extra=()):
+        self.time, self.columns = read_table(path, RECORD + list(extra))
+        self.differential = self.columns["v(source_p)"] - self.columns["v(source_n)"]
+        self.frames = frames(self.time, self.columns, vdd, CODES, POINTERS)
+        self.decisions = decisions(self.time, self.columns, vdd)
+
+    def inputs(self, frames=None):
+        return [np.interp(sampled, self.time, self.differential) for sampled, _, _ in (self.frames if frames is None else frames)]
+
+    def print_frames(self):
+        print("frame  sampled_us  input_v  code  pointer")
+        for index, (sampled, code, pointer) in enumerate(self.frames):
+            level = np.interp(sampled, self.time, self.differential)
+            print(f"{index:5d}  {sampled * 1e6:10.3f}  {level:+7.4f}  {code:4d}  {pointer:7d}")
+
+    def print_decisions(self):
+        """Lists each wrong decision and prints their count as a figure."""
+        if not self.decisions:
+            raise MeasureError("the record holds no comparator decision")
+        wrong = wrong_decisions(self.decisions)
+        for rise, held, sign in wrong:
+            print(f"wrong decision at {rise * 1e6:.4f} us: held {held * 1e3:+.3f} mV, decided {sign:+d}")
+        print(f"checked {len(self.decisions)} decisions, {len(wrong)} against a held difference beyond "
+              f"{DECISION_MARGIN * 1e3:.1f} mV")
+        print(f"wrong_decisions = {len(wrong)}")
 
 
 def run_folder():

@@ -3,8 +3,6 @@
 import os
 import sys
 
-import numpy as np
-
 import measure
 
 SUPPLIES = ["v(vdda)", "i(vdda)", "v(vref)", "i(vref_source)"]
@@ -21,10 +19,11 @@ def analog_power(time, columns, start, stop):
 def main(mode):
     path = os.path.join(measure.run_folder(), f"power_{mode}.txt")
     vdd = measure.supply()
-    time, columns = measure.read_table(path, measure.RECORD + SUPPLIES)
+    record = measure.Record(path, vdd, SUPPLIES)
+    time, columns, converted = record.time, record.columns, record.frames
     starts = measure.crossings(time, columns["v(xmacro.track_b)"], vdd / 2, rising=False)
-    time, differential, converted = measure.conversions(path, vdd)
-    measure.print_frames(time, differential, converted)
+    record.print_frames()
+    record.print_decisions()
 
     if mode == "ppg":
         if starts.size < 3:
@@ -43,8 +42,7 @@ def main(mode):
     if not 499e-6 < stop - start < 501e-6:
         raise measure.MeasureError(f"the last two frames start {(stop - start) * 1e6:.2f} us apart, not 500 us")
     vdda, vref = analog_power(time, columns, start, stop)
-    inputs = [np.interp(t, time, differential) for t, _, _ in converted]
-    error, _ = measure.line_fit_error(inputs, [code for _, code, _ in converted])
+    error, _ = measure.line_fit_error(record.inputs(), [code for _, code, _ in converted])
     print(f"averaged over the ECG period from {start * 1e6:.2f} to {stop * 1e6:.2f} us")
     print(f"vdda_power_nw = {vdda * 1e9:.2f}")
     print(f"vref_power_nw = {vref * 1e9:.2f}")

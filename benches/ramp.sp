@@ -30,9 +30,13 @@ set wr_vecnames
 save v(source_p) v(source_n) v(xmacro.track_b) v(done)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(pointer4) v(pointer3) v(pointer2) v(pointer1) v(pointer0)
++ v(xmacro.xcore.top_p) v(xmacro.xcore.top_n) v(xmacro.xcore.comp_clk_b) v(xmacro.comp_p) v(xmacro.comp_n)
++ v(xmacro.xcore.xcomparator.op) v(xmacro.xcore.xcomparator.on)
 tran 10n 68u 0 50n
 wrdata ramp.txt v(source_p) v(source_n) v(xmacro.track_b) v(done)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(pointer4) v(pointer3) v(pointer2) v(pointer1) v(pointer0)
++ v(xmacro.xcore.top_p) v(xmacro.xcore.top_n) v(xmacro.xcore.comp_clk_b) v(xmacro.comp_p) v(xmacro.comp_n)
++ v(xmacro.xcore.xcomparator.op) v(xmacro.xcore.xcomparator.on)
 .endc
 .end

@@ -21,6 +21,13 @@ Co-simulation
   on these machines, and because the switch symbol declared VIN and VOUT as inout
   against the schematic's input and output pins. The Makefile now runs xschem with
   ``PDK=ihp-sg13g2`` and the symbol's pin directions match.
+- **The logic sees the CLK edge up to 5 ns late.** The CLK pin feeds only the logic's
+  receiver bridge, which reads it at analog time points, and nothing analog limits the
+  first step after a clock edge. In the function run the sampling switches opened
+  5.35 ns after the source's edge in most frames and 1.85 ns after it in two. The line
+  and sine fits take a constant delay, and the 3.5 ns difference moves a sine sample by
+  at most 0.45 LSB. We have not mended it, because a load on the pin that bounds the step
+  would add time points at every clock edge, the idle ones of the ECG run too.
 - **The operating point at t = 0 does not converge.** Every whole-circuit deck and the
   bootstrap and settling decks fall back to a transient operating point, which signoff
   notes. The supplies start at 0 V while the logic's bridge outputs start high. The
@@ -49,6 +56,15 @@ Run time
   with a plain transmission gate in their place, which we have not explained yet. The
   bench now converts two ECG frames after the four at 250 kS/s, which still gives one
   whole ECG period for the power figure and six codes for the fit.
+- **The step guard took the function and ECG runs past 10 minutes.** Alone on one
+  thread, the 32-frame function run took 13.4 minutes (36,566 time points) and the ECG
+  run 12.5 minutes (41,751 points). About a third of the function run's points fall
+  while the guard holds the step, about 36 for each decision. The function bench now
+  converts 8 ramp and 16 sine frames, since the ramp bench converts 16 ramp levels at
+  every corner, and took 8.9 minutes (27,508 points). The ECG run is not shortened.
+  Its decisions cost little, and 82 % of its points fall in the idle cycles at about
+  8.5 points a cycle, one breakpoint at each clock edge and the doubling steps after
+  it, so it stays above 10 minutes and inside our limit of 15 minutes a run.
 
 Bootstrap switch
 ----------------
@@ -99,22 +115,46 @@ Comparator
   conducted through its precharge devices while the first stage's drains were still
   discharging. A weak precharge PMOS (0.3/1 um) limits it.
 - **The converter's decks flipped the latch numerically.** The 16-point ramp on the
-  whole circuit left 2.66 LSB of code error at tt, with wrong decisions of 0.4 to 5 mV
-  at 0.007 to 0.02 V common mode, while a behavioural comparator in the same converter
-  (a diagnostic run outside the project) gave 0.42 LSB. The comparator itself was not at
-  fault. ngspice bounds the step by the charge error of each capacitor, and with the
-  default ``chgtol`` of 1e-14 C that bound is several volts on the latch's femtofarad
-  nodes, so nothing limits the step while the latch regenerates. Once a gear step is
-  longer than about 1.5 regeneration time constants, the growing mode comes out with
-  the opposite sign and the latch resolves the wrong way in one step. The same ramp
-  with ``reltol`` 1e-4 gave 0.497 LSB and no wrong decision but a tie in D0.
-  The same coarse steps stop ngspice with "timestep too small" in the latch in one
-  mismatch sample of the ramp and at 1018 us of the ECG run, so those rows have no
-  figure yet.
-  The decks still run at ``reltol`` 1e-3, and the converter rows stay open until a
-  tighter tolerance fits the 10-minute limit per run. A ``chgtol`` of 1e-16 or 1e-17
-  removes every wrong decision in a small deck of the comparator on floating 2.1 pF
-  plates, but a whole-converter ramp with 1e-17 took about 14 minutes.
+  whole circuit left 2.66 LSB of code error at tt, 37.2 LSB at slow_cold and 84.6 LSB in
+  mismatch sample 1, with wrong decisions of 0.4 to 5 mV at 0.007 to 0.02 V common mode,
+  while a behavioural comparator in the same converter (a diagnostic run outside the
+  project) gave 0.42 LSB. The comparator itself was not at fault. ngspice bounds the
+  step by the charge error of each capacitor, and with the default ``chgtol`` of 1e-14 C
+  that bound is several volts on the latch's femtofarad nodes, so nothing limits the
+  step while the latch regenerates. Once a gear step is longer than about 1.5
+  regeneration time constants, the growing mode comes out with the opposite sign and
+  the latch resolves the wrong way in one step. The same coarse steps stopped ngspice
+  with "timestep too small" in mismatch sample 5 of the ramp and at 1018 us of the ECG
+  run.
+  A global ``chgtol`` of 1e-16 or a ``reltol`` of 1e-4 removed the wrong decisions but
+  took two to three times the run time. The whole-circuit decks now share a step guard
+  in ``benches/harness.spice``: a behavioural source on a node of its own that senses
+  the comparator clock and both regeneration nodes, loads none of them, and holds the
+  step near 100 ps with a 1 GHz sine only while the comparator evaluates and has not
+  decided. It costs about 1.5 times the time points of an unguarded run. Every
+  whole-circuit post script now compares each decision with the sign of the held
+  top-plate difference at the comparator clock's rise and prints ``wrong_decisions``,
+  the count that disagrees by more than 0.5 mV, which own rows hold at 0. With the
+  guard the ramp gives 0.497 LSB at tt, 0.511 LSB at slow_cold and 0.004 LSB at
+  fast_hot, the function bench 0.534 LSB, and no run has a wrong decision. With the
+  guard the ECG run and every mismatch sample reach their end. We have not traced the
+  two stops further than the unbounded step.
+- **A guard that waits for the latch to move was not enough.** Starting the guard only
+  once the lower regeneration node had fallen 5 mV or 20 mV below VDDA saved 21 % of
+  the time points, but left three wrong decisions of 2.6 to 4.9 mV in the tt ramp and,
+  at slow_cold with 5 mV, one of 170 mV (82 LSB of code error). The long steps of the
+  first stage's integration already corrupt the decision, so the guard covers the whole
+  evaluation until the latch has decided.
+- **The coarse steps also inflated the 250 kS/s power.** Without the guard the
+  power_ppg deck gave 1.74 uW (1.44 uW from VDDA) with seven wrong decisions. The
+  latch then sat undecided for 989 ns in all over its 50 decisions, against 125 ns with
+  the guard, and drew 28 pC from VDDA while the comparator clock was high, against
+  6.4 pC. With the guard the same deck gives 0.79 uW.
+- **Mismatch samples decide against the held difference by up to 4 mV.** In the five
+  mismatch samples of the ramp, 6 to 24 decisions disagree with the held top-plate
+  difference by 0.54 to 4.0 mV, and in each sample they all have one sign, which is the
+  comparator's offset moving the threshold and not the simulator. The wrong-decision
+  rows therefore leave the mismatch runs out.
 - **The latch stuck at its balanced point in simulation.** With gear steps much longer
   than the regeneration time, a latch near its trip point stayed balanced and corrupted
   the offset search. A 1 GHz sine on a dummy node holds the step near 30 ps for 20 ns

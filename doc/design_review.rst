@@ -58,9 +58,10 @@ Open items are keys of ``signoff/pending``.
      - A 64-frame function run and an unbudgeted ECG run broke the CPU time, and an
        offset and gain fit through two or three ECG codes judges nothing.
      - medium
-     - The function bench converts 16 ramp and 16 sine frames. ``power_ecg`` converts
-       four frames at 250 kS/s and two at 2 kS/s, all judged after one fit. The plan's
-       third ECG frame was dropped because it took the run to 11.9 minutes.
+     - The function bench converts 8 ramp and 16 sine frames, since the ramp bench
+       converts 16 levels at every corner. ``power_ecg`` converts four frames at
+       250 kS/s and two at 2 kS/s, all judged after one fit. The plan's third ECG frame
+       was dropped because it took the run to 11.9 minutes.
      - ``function`` and ``power_ecg`` benches. Run times are in the README.
    * - N1
      - The array's own configuration of kind analog was thought to fail its lock check.

@@ -23,8 +23,8 @@ def run_post(folder, *arguments):
     return done.returncode, figures, done.stdout + done.stderr
 
 
-def ramp_case(deviation_frame=None, deviation=0):
-    inputs = -0.85 + 1.7 * np.arange(16) / 15
+def ramp_case(deviation_frame=None, deviation=0, frames=16):
+    inputs = -0.85 + 1.7 * np.arange(frames) / (frames - 1)
     codes = np.round(512 + inputs * 480).astype(int)
     if deviation_frame is not None:
         codes[deviation_frame - 1:deviation_frame + 2] += [deviation, -2 * deviation, deviation]
@@ -68,12 +68,67 @@ def test_ramp_fails_on_a_missing_frame(tmp_path):
     assert status != 0 and "code_error_lsb" not in figures
 
 
+# DECISIONS
+def test_ramp_finds_no_wrong_decision_in_a_clean_record(tmp_path):
+    inputs, codes = ramp_case()
+    records.write(tmp_path / "ramp.txt", codes, inputs)
+    status, figures, text = run_post(tmp_path, "benches/ramp.py")
+    assert status == 0, text
+    assert "checked 160 decisions" in text
+    assert figures["wrong_decisions"] == 0
+
+
+# 0.8 mV and -3 mV decided against their sign count, 0.3 mV is inside the 0.5 mV margin.
+def test_ramp_counts_wrong_decisions_of_either_sign(tmp_path):
+    inputs, codes = ramp_case()
+    planted = {(2, 5): (0.8e-3, -1), (9, 11): (-3e-3, 1), (4, 7): (0.3e-3, -1)}
+    records.write(tmp_path / "ramp.txt", codes, inputs, decisions=planted)
+    status, figures, text = run_post(tmp_path, "benches/ramp.py")
+    assert status == 0, text
+    assert figures["wrong_decisions"] == 2
+    assert "held +0.800 mV, decided -1" in text and "held -3.000 mV, decided +1" in text
+
+
+def test_ramp_counts_an_unresolved_latch_as_wrong(tmp_path):
+    inputs, codes = ramp_case()
+    planted = {(3, 6): (4e-3, 0), (3, 7): (-0.2e-3, 0)}
+    records.write(tmp_path / "ramp.txt", codes, inputs, decisions=planted)
+    status, figures, text = run_post(tmp_path, "benches/ramp.py")
+    assert status == 0, text
+    assert figures["wrong_decisions"] == 1
+
+
+def test_ramp_fails_without_the_comparator_probes(tmp_path):
+    inputs, codes = ramp_case()
+    records.write(tmp_path / "ramp.txt", codes, inputs)
+    lines = (tmp_path / "ramp.txt").read_text().splitlines()
+    column = lines[0].split().index("v(xmacro.xcore.top_n)")
+    kept = [" ".join(word for index, word in enumerate(line.split()) if index != column) for line in lines]
+    (tmp_path / "ramp.txt").write_text("\n".join(kept) + "\n")
+    status, figures, _ = run_post(tmp_path, "benches/ramp.py")
+    assert status != 0 and "wrong_decisions" not in figures
+
+
+def test_ramp_fails_when_the_comparator_never_clocks(tmp_path):
+    inputs, codes = ramp_case()
+    records.write(tmp_path / "ramp.txt", codes, inputs)
+    lines = (tmp_path / "ramp.txt").read_text().splitlines()
+    column = lines[0].split().index("v(xmacro.xcore.comp_clk_b)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0"
+    (tmp_path / "ramp.txt").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    status, figures, text = run_post(tmp_path, "benches/ramp.py")
+    assert status != 0 and "wrong_decisions" not in figures
+    assert "no comparator decision" in text
+
+
 # FUNCTION
 def function_case(ramp_deviation, sine_deviation):
-    inputs, codes = ramp_case(7, ramp_deviation)
-    starts = [records.FIRST_FRAME + records.FRAME * index for index in range(32)]
-    samples = np.array(starts[16:]) + 4 * 250e-9
-    sine_inputs = 0.85 * np.sin(2 * np.pi * 46875 * (samples - 66e-6))
+    inputs, codes = ramp_case(4, ramp_deviation, frames=8)
+    starts = [records.FIRST_FRAME + records.FRAME * index for index in range(24)]
+    samples = np.array(starts[8:]) + 4 * 250e-9
+    sine_inputs = 0.85 * np.sin(2 * np.pi * 46875 * (samples - 34e-6))
     sine_codes = np.round(512 + sine_inputs * 480).astype(int)
     sine_codes[5] += sine_deviation
     return inputs + list(sine_inputs), codes + list(sine_codes)
