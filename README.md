@@ -92,20 +92,21 @@ typical corner and prints each frame's code. `make test` runs the measurement te
 
 ## Run times
 
-Wall time of one run at one corner on one thread. The function and power_ecg times are
-from runs alone on the machine, the others from the sign-off run above:
+Wall time of one run at one corner on one thread. The sign-off run above ran up to eight
+at a time on 8 cores, and the function and power_ecg benches were also timed alone:
 
-| Bench | Frames | Time |
-|---|---|---|
-| function | 8 ramp, 16 sine | 8 min 56 s |
-| ramp | 16 | RAMP_TIME |
-| power_ppg | 6 | PPG_TIME |
-| power_ecg | 4 at 250 kS/s, 2 at 2 kS/s | 12 min 30 s |
-| settling, droop | none (no logic) | SETTLING_TIME |
+| Bench | Frames | In the sign-off run | Alone |
+|---|---|---|---|
+| function | 8 ramp, 16 sine | 11 min 10 s | 8 min 56 s |
+| ramp | 16 | 6 min 24 s to 7 min 14 s | |
+| power_ppg | 6 | 2 min 34 s | |
+| power_ecg | 4 at 250 kS/s, 2 at 2 kS/s | 12 min 46 s | 12 min 30 s |
+| settling, droop | none (no logic) | 40 s, 14 s | |
 
 The ECG run stays above 10 minutes, because 82 % of its time points fall in the idle
-cycles between its two ECG frames. Every run is inside our limit of 15 minutes.
-The whole `signoff run` took TOTAL_TIME on 8 cores.
+cycles between its two ECG frames. Every run is inside our limit of 15 minutes. The
+whole `signoff run` took 24 min 32 s on 8 cores, and `.ci/run` on a clean clone
+25 min 20 s.
 
 ## Files
 
