@@ -150,6 +150,27 @@ def wrong_decisions(decided):
             if abs(held) > DECISION_MARGIN and sign != (1 if held > 0 else -1)]
 
 
+def unexplained_decisions(decided):
+    """Decisions that no single comparator threshold explains, and the middle of the best thresholds.
+
+    A decision is explained where its sign follows the held difference less the
+    threshold, or where it lies within the margin of the threshold. Under mismatch the
+    threshold is the comparator's offset, so this proves the decisions of a run whose
+    offset is not known beforehand.
+    """
+    held = np.array([level for _, level, _ in decided])
+    sign = np.array([value for _, _, value in decided])
+    levels = np.sort(held)
+    candidates = np.concatenate([levels, (levels[1:] + levels[:-1]) / 2])
+    counts = []
+    for threshold in candidates:
+        moved = held - threshold
+        counts.append(int(np.sum((np.abs(moved) > DECISION_MARGIN) & (sign != np.sign(moved)))))
+    counts = np.array(counts)
+    best = candidates[counts == counts.min()]
+    return int(counts.min()), float((best.min() + best.max()) / 2)
+
+
 class Record:
     """A whole-circuit record: its columns, the differential source, every frame and every decision."""
 
@@ -178,6 +199,9 @@ class Record:
         print(f"checked {len(self.decisions)} decisions, {len(wrong)} against a held difference beyond "
               f"{DECISION_MARGIN * 1e3:.1f} mV")
         print(f"wrong_decisions = {len(wrong)}")
+        unexplained, threshold = unexplained_decisions(self.decisions)
+        print(f"decision_threshold_mv = {threshold * 1e3:+.3f}")
+        print(f"unexplained_decisions = {unexplained}")
 
 
 def run_folder():

@@ -153,8 +153,11 @@ Comparator
 - **Mismatch samples decide against the held difference by up to 4 mV.** In the five
   mismatch samples of the ramp, 6 to 24 decisions disagree with the held top-plate
   difference by 0.54 to 4.0 mV, and in each sample they all have one sign, which is the
-  comparator's offset moving the threshold and not the simulator. The wrong-decision
-  rows therefore leave the mismatch runs out.
+  comparator's offset moving the threshold and not the simulator. The post scripts
+  therefore also fit one threshold to each run and print ``unexplained_decisions``, the
+  decisions that it does not explain within 0.5 mV, which an own row holds at 0 in the
+  mismatch samples. Each sample's decisions are separated by one threshold between
+  -3.40 and +4.18 mV.
 - **The latch stuck at its balanced point in simulation.** With gear steps much longer
   than the regeneration time, a latch near its trip point stayed balanced and corrupted
   the offset search. A 1 GHz sine on a dummy node holds the step near 30 ps for 20 ns

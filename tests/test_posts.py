@@ -31,6 +31,18 @@ def ramp_case(deviation_frame=None, deviation=0, frames=16):
     return list(inputs), list(codes)
 
 
+def edit_column(path, name, value):
+    """Sets every value of a record's column, or drops the column where value is None."""
+    rows = [line.split() for line in path.read_text().splitlines()]
+    column = rows[0].index(name)
+    for row in rows[1:]:
+        row[column] = value
+    kept = [[word for word in row if word is not None] for row in rows]
+    if value is None:
+        kept[0].pop(column)
+    path.write_text("\n".join(" ".join(row) for row in kept) + "\n")
+
+
 # RAMP
 def test_ramp_reports_the_known_error(tmp_path):
     inputs, codes = ramp_case(7, 2)
@@ -98,13 +110,42 @@ def test_ramp_counts_an_unresolved_latch_as_wrong(tmp_path):
     assert figures["wrong_decisions"] == 1
 
 
+def offset_decisions(offset, frames=16):
+    """Held differences of -8 to +8 mV, each decided against a comparator threshold at offset."""
+    planted = {}
+    for frame in range(frames):
+        for cycle in range(4, 14):
+            held = (-8 + 16 * ((frame * 10 + cycle - 4) % 37) / 36) * 1e-3
+            planted[(frame, cycle)] = (held, 1 if held > offset else -1)
+    return planted
+
+
+# A +3 mV threshold puts decisions against the held difference but explains every one of them.
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_ramp_explains_an_offset_comparator_by_its_threshold(tmp_path, offset):
+    inputs, codes = ramp_case()
+    records.write(tmp_path / "ramp.txt", codes, inputs, decisions=offset_decisions(offset))
+    status, figures, text = run_post(tmp_path, "benches/ramp.py")
+    assert status == 0, text
+    assert figures["wrong_decisions"] >= 10
+    assert figures["unexplained_decisions"] == 0
+    assert figures["decision_threshold_mv"] == pytest.approx(offset * 1e3, abs=0.3)
+
+
+def test_ramp_finds_a_decision_that_no_threshold_explains(tmp_path):
+    inputs, codes = ramp_case()
+    planted = offset_decisions(3e-3)
+    planted[(5, 9)] = (-6e-3, 1)
+    records.write(tmp_path / "ramp.txt", codes, inputs, decisions=planted)
+    status, figures, text = run_post(tmp_path, "benches/ramp.py")
+    assert status == 0, text
+    assert figures["unexplained_decisions"] == 1
+
+
 def test_ramp_fails_without_the_comparator_probes(tmp_path):
     inputs, codes = ramp_case()
     records.write(tmp_path / "ramp.txt", codes, inputs)
-    lines = (tmp_path / "ramp.txt").read_text().splitlines()
-    column = lines[0].split().index("v(xmacro.xcore.top_n)")
-    kept = [" ".join(word for index, word in enumerate(line.split()) if index != column) for line in lines]
-    (tmp_path / "ramp.txt").write_text("\n".join(kept) + "\n")
+    edit_column(tmp_path / "ramp.txt", "v(xmacro.xcore.top_n)", None)
     status, figures, _ = run_post(tmp_path, "benches/ramp.py")
     assert status != 0 and "wrong_decisions" not in figures
 
@@ -112,12 +153,7 @@ def test_ramp_fails_without_the_comparator_probes(tmp_path):
 def test_ramp_fails_when_the_comparator_never_clocks(tmp_path):
     inputs, codes = ramp_case()
     records.write(tmp_path / "ramp.txt", codes, inputs)
-    lines = (tmp_path / "ramp.txt").read_text().splitlines()
-    column = lines[0].split().index("v(xmacro.xcore.comp_clk_b)")
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[column] = "0"
-    (tmp_path / "ramp.txt").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    edit_column(tmp_path / "ramp.txt", "v(xmacro.xcore.comp_clk_b)", "0")
     status, figures, text = run_post(tmp_path, "benches/ramp.py")
     assert status != 0 and "wrong_decisions" not in figures
     assert "no comparator decision" in text

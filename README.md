@@ -58,8 +58,10 @@ Every whole-circuit run checks its own decisions. Its post script compares each
 comparator decision with the sign of the held top-plate difference at the comparator
 clock's rise and prints `wrong_decisions`, the count that disagrees by more than 0.5 mV.
 It is 0 in the ramp at every corner and in the function and both power runs, which own
-rows hold. The mismatch samples are left out, because there the comparator offset
-(up to 4 mV) moves the threshold. A step guard in `benches/harness.spice` makes this
+rows hold. In the mismatch samples the comparator offset moves the threshold, so 6 to 24
+decisions of each sample go against the held difference. There every decision must
+instead follow one threshold fitted to the run (`unexplained_decisions`, 0 in all five
+samples, with thresholds from -3.40 to +4.18 mV). A step guard in `benches/harness.spice` makes this
 hold: it bounds the simulator's time step while the comparator evaluates, since longer
 steps resolve the latch the wrong way (`doc/design_notes.rst` has the runs).
 `signoff/pending` lists every open item with its figure.
