@@ -99,16 +99,16 @@ at a time on 8 cores, and the function and power_ecg benches were also timed alo
 
 | Bench | Frames | In the sign-off run | Alone |
 |---|---|---|---|
-| function | 8 ramp, 16 sine | 11 min 10 s | 8 min 56 s |
-| ramp | 16 | 6 min 24 s to 7 min 14 s | |
-| power_ppg | 6 | 2 min 34 s | |
-| power_ecg | 4 at 250 kS/s, 2 at 2 kS/s | 12 min 46 s | 12 min 30 s |
-| settling, droop | none (no logic) | 40 s, 14 s | |
+| function | 8 ramp, 16 sine | 10 min 47 s | 8 min 56 s |
+| ramp | 16 | 6 min 15 s to 6 min 49 s | |
+| power_ppg | 6 | 2 min 23 s | |
+| power_ecg | 4 at 250 kS/s, 2 at 2 kS/s | 12 min 15 s | 12 min 30 s |
+| settling, droop | none (no logic) | 39 s, 14 s | |
 
 The ECG run stays above 10 minutes, because 82 % of its time points fall in the idle
 cycles between its two ECG frames. Every run is inside our limit of 15 minutes. The
-whole `signoff run` took 24 min 32 s on 8 cores, and `.ci/run` on a clean clone
-25 min 20 s.
+whole `signoff run` took 23 min 24 s on 8 cores, and `.ci/run` on a clean clone
+24 min 22 s.
 
 ## Files
 
