@@ -6,17 +6,25 @@ LEAF_CELLS := bootstrap_switch cdac_driver strongarm_comparator
 NETLISTS   := $(LEAF_CELLS:%=build/xschem/%.spice)
 RTL        := rtl/clearshuffle_logic.sv rtl/prbs15.sv rtl/barrel_shifter.sv rtl/clock_gate.sv
 COSIM      := build/cosim/clearshuffle_cosim.so
+LAYOUT     := build/layout/cdac_side.gds
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim function test clean
+.PHONY: all setup netlists cosim function test clean
 
 all: function
+
+# PYTHON AND XSCHEM SET-UP
+setup:
+	@python3 -c 'import numpy, pytest' 2>/dev/null \
+	  || python3 -m pip install --quiet --disable-pip-version-check pytest numpy
+	@mkdir -p $(HOME)/.xschem
 
 netlists: $(NETLISTS)
 
 cosim: $(COSIM)
 
-build/xschem/%.spice: xschem/%.sch xschem/%.sym
-	@mkdir -p $(HOME)/.xschem build/xschem
+build/xschem/%.spice: xschem/%.sch xschem/%.sym | setup
+	@mkdir -p build/xschem
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
@@ -33,16 +41,45 @@ $(COSIM): rtl/clearshuffle_cosim.sv $(RTL)
 	@grep '^VL_DATA' build/cosim/clearshuffle_cosim_obj_dir/outputs.h | cmp -s - build/cosim/expected_outputs.h \
 	  || { echo "vlnggen output order differs from spice/clearshuffle_macro.spice"; rm -f $@; exit 1; }
 
-function: $(NETLISTS) $(COSIM)
+function: setup $(NETLISTS) $(COSIM) $(LAYOUT)
 	signoff sim $(CONFIG) function --corner tt
 	@cat build/signoff/clearshuffle.sim.function/spec/function/tt/post.log
 
-test: $(NETLISTS) $(COSIM)
+# The configurations run side by side, each with its log under build/test/, and every one
+# must pass or end open.
+test: setup $(NETLISTS) $(COSIM) $(LAYOUT)
 	python3 -m pytest -q tests
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; \
-	done
+	@rm -rf build/test && mkdir -p build/test
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/test/$$name.log; \
+	  test "$$(cat build/test/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
+
+# CROSSED CORNERS
+.PHONY: crossed
+crossed: $(NETLISTS) $(LAYOUT)
+	crossed/run.sh
+
+# CDAC LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-plot
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/cdac_side.tcl
+	@rm -f $@ && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac_side.tcl < /dev/null > magic.log 2>&1
+	@grep -q '^cdac_side written' build/layout/magic.log && test -f $@ \
+	  || { cat build/layout/magic.log; rm -f $@; exit 1; }
+
+layout-plot: $(LAYOUT)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/cdac_side_layout.png

@@ -91,11 +91,12 @@ XCcn seqn inn cap_cmim w=36.5u l=36.5u
 
 * STEP PACING
 * Gear damps an unstable mode once the time step is much longer than the regeneration time, and a
-* latch close to its trip point then hangs at the balanced point. A 1 GHz sine on a dummy node holds
-* the step near 30 ps for the first 20 ns after each CLK rise.
-Vpacewin pacewin 0 pulse(0 1 120n 1n 1n 20n {tck})
-Bpace pace 0 V = v(pacewin)*sin(2*pi*1G*time)
+* latch close to its trip point then hangs at the balanced point. A 1 GHz sine current into a dummy
+* node holds the step near 30 ps while CLK is high and the latch has not decided. A current keeps
+* the node continuous where the window opens and closes, and a voltage source there stopped the run.
+Bpace 0 pace I = (v(ck) > {vdd/2}) * (abs(v(xcmp.op) - v(xcmp.on)) < {vdd/2}) * 1m * sin(2*pi*1G*time)
 Cpace pace 0 1p
+Rpace pace 0 1k
 
 * DUT
 Xcmp inp inn ck outp outn vdda 0 strongarm_comparator
@@ -105,11 +106,11 @@ Blcm lcm 0 V = min(v(xcmp.op), v(xcmp.on))
 Bdec dec 0 V = v(outp) - v(outn)
 
 * NOISE COPY
-* A static copy with CLK at VDDA/2, where the tail driver is already low and the reset driver still
-* high. The stage 1 current then flows through the fp/fn reset switches, which stand in for the
-* integrating capacitors, so this is the integration-phase bias of stage 1. An ideal source is needed
-* to hold that level. The reset switches add noise that the real circuit does not have during
-* integration, so the estimate errs high.
+* A static copy with CLK between the two drivers' trip points, where the tail driver is already low
+* and the reset driver still high. The stage 1 current then flows through the fp/fn reset switches,
+* which stand in for the integrating capacitors, so this is the integration-phase bias of stage 1.
+* An ideal source is needed to hold that level. The reset switches add noise that the real circuit
+* does not have during integration, so the estimate errs high.
 Vnzs vnzs 0 {vdd}
 Vnzck cknz 0 {vdd/2}
 Vnzcm nzcm 0 dc 0.5
@@ -237,6 +238,25 @@ foreach level 2 1 0.5
 end
 echo "sequence_errors = $&errors"
 echo "sequence_min_mv = $&smallest"
+
+* NOISE BIAS
+* CLK at VDDA/2 left rst at 0.6 V at fs, 1.08 V and 0 C, and fp/fn near VDDA. The copy's CLK is
+* set where the tail driver has fallen to a twentieth of the supply, and rst must still be high.
+set vsupply = "$&vsup"
+dc vnzck 0 $vsupply 2m
+let tailon = 0.05*$vsupply
+let ckbias = 0
+meas dc ckbias when v(xnz.tailb)=$&tailon fall=1
+let rsthigh = 0
+meas dc rsthigh find v(xnz.rst) at=$&ckbias
+let rstmin = 0.9*$vsupply
+if rsthigh < rstmin
+  echo "error: rst is $&rsthigh V where the tail turns on, so the noise copy has no integration bias"
+  quit 1
+end
+let ckshare = ckbias/$vsupply
+echo "noise_clk_share = $&ckshare"
+alter vnzck dc=$&ckbias
 
 * NOISE ESTIMATE
 * ngspice has no periodic noise analysis, so this is an estimate. The input-referred density of the

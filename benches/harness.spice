@@ -27,11 +27,18 @@ Vdem dem_en 0 pwl(0 0 1u {vdd})
 * STEP GUARD
 * Bench only. ngspice puts no charge bound on the latch's femtofarad nodes, so a gear step can
 * outlast several regeneration time constants and resolve the latch the wrong way. This source
-* senses the comparator clock and both regeneration nodes, loads none of them, and its 1 GHz
-* curvature holds the step to 40 to 150 ps only while the comparator evaluates and is undecided.
-Bguard guard 0 V = (v(xmacro.xcore.comp_clk_b) > {vdd/2})
-+ * (abs(v(xmacro.xcore.xcomparator.op) - v(xmacro.xcore.xcomparator.on)) < {vdd/2}) * sin(2*pi*1e9*time)
+* senses the comparator clock, the first stage's outputs and the regeneration nodes, and loads
+* none of them. Its 1 GHz curvature holds the step near 100 ps while the comparator evaluates and
+* is undecided, and again while a large input's lagging first-stage output rises through the
+* second stage's threshold after the decision, where 2.5 ns steps flipped a decided latch. It
+* drives a current into its own RC, because a voltage that jumps where a window closes stopped
+* the run.
+Bguard 0 guard I = (v(xmacro.xcore.comp_clk_b) > {vdd/2}) * 1m * sin(2*pi*1e9*time)
++ * max((abs(v(xmacro.xcore.xcomparator.op) - v(xmacro.xcore.xcomparator.on)) < {vdd/2}),
++ (max(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)) > {0.75*vdd}) * (min(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)) > {0.15*vdd})
++ * (min(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)) < {0.6*vdd}))
 Cguard guard 0 1p
+Rguard guard 0 1k
 
 xmacro vinp vinn vref vdda vddd 0 clk rst_n en mode dem_en
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done

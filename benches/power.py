@@ -6,7 +6,7 @@ import sys
 import measure
 
 SUPPLIES = ["v(vdda)", "i(vdda)", "v(vref)", "i(vref_source)"]
-ECG_FRAMES = 6          # four at 250 kS/s, then two at 2 kS/s
+ECG_FRAMES = 5          # four at 250 kS/s, then one at 2 kS/s
 
 
 def analog_power(time, columns, start, stop):

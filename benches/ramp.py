@@ -16,6 +16,7 @@ def main():
     record.print_decisions()
     error, (offset, gain) = measure.line_fit_error(record.inputs(), [code for _, code, _ in record.frames])
     print(f"fitted gain {gain * measure.LSB:.4f} of ideal, offset {offset - 512:+.2f} LSB from mid-scale")
+    print(f"full_scale_vpp = {1024 / gain:.4f}")
     print(f"code_error_lsb = {error:.3f}")
 
 

@@ -65,6 +65,13 @@ Run time
   Its decisions cost little, and 82 % of its points fall in the idle cycles at about
   8.5 points a cycle, one breakpoint at each clock edge and the doubling steps after
   it, so it stays above 10 minutes and inside our limit of 15 minutes a run.
+- **The ECG run passed 15 minutes on the extracted array.** With the drawn array and
+  the guard's second window it ran out of signoff's 15 minutes with other runs beside
+  it (13.6 minutes before the second window). It now converts one ECG frame instead of
+  two and stops at 519.5 us. The power is averaged from the start of the last
+  250 kS/s frame to the start of the ECG frame, which the logic spaces 500 us apart, so
+  the window holds one conversion and one whole ECG idle stretch, as any ECG period
+  does. The code error is still fitted over all five frames.
 
 Bootstrap switch
 ----------------
@@ -150,6 +157,22 @@ Comparator
   latch then sat undecided for 989 ns in all over its 50 decisions, against 125 ns with
   the guard, and drew 28 pC from VDDA while the comparator clock was high, against
   6.4 pC. With the guard the same deck gives 0.79 uW.
+- **A decided latch flipped in a long step after the guard released it.** The function
+  run at slow_cold (extracted array, 5 um input pair) read two MSB decisions of
+  +-371 mV wrong, which gave 191 LSB of code error. The latch had decided the right way
+  within 3 ns. Once the leading first-stage output reached VDDA, the tail node rose and
+  the lagging output began to rise through the second stage's NMOS threshold, which
+  pulled that side's source node down. ngspice took this in 2.5 ns steps, and one of them
+  came out with the latch in the other state. The circuit cannot do that, because the
+  losing side's NMOS has its gate at 0 V. The guard now also holds the step while the
+  lagging output lies between 0.15 and 0.6 VDDA and the leading one is above 0.75 VDDA.
+  Holding it until both outputs had passed 0.75 VDDA fixed the decision too, but took
+  2.1 times the points of the first 17 us of the run, because at high common mode the
+  outputs stay low for most of the evaluation. The narrow window took 1.2 times. As a
+  voltage source, the wider guard stopped the run with "timestep too small" at 74.6 us,
+  because its node jumped where a window closed at a nonzero phase of the sine. It now
+  drives a current into 1 pF and 1 kOhm. The same run then gave 0.679 LSB with no wrong
+  decision, and a guard at 250 MHz in the second window gave the same.
 - **Mismatch samples decide against the held difference by up to 4 mV.** In the five
   mismatch samples of the ramp, 6 to 24 decisions disagree with the held top-plate
   difference by 0.54 to 4.0 mV, and in each sample they all have one sign, which is the
@@ -160,12 +183,83 @@ Comparator
   -3.40 and +4.18 mV.
 - **The latch stuck at its balanced point in simulation.** With gear steps much longer
   than the regeneration time, a latch near its trip point stayed balanced and corrupted
-  the offset search. A 1 GHz sine on a dummy node holds the step near 30 ps for 20 ns
-  after each clock edge in the block bench, and the search starts 0.1 mV off zero.
+  the offset search. A 1 GHz sine on a dummy node holds the step near 30 ps while the
+  comparator clock is high and the latch is undecided, and the search starts 0.1 mV off
+  zero. The first pacing held the step for a fixed 20 ns after each clock rise and took
+  7.2 minutes a run at fast_hot. Windowing it on the undecided latch, as in the
+  converter's decks, took 3.9 minutes and changed no figure by more than 0.2 % (decision
+  2.913 against 2.919 ns, noise 419.68 against 419.66 uV). The windowed source first
+  drove the node as a voltage, whose jump when the window opened stopped ngspice with
+  "timestep too small" at 375 ns. It now drives a current into 1 pF and 1 kOhm.
+- **The comparator's noise estimate missed its row by 0.3 %.** The .noise estimate was
+  451.4 uV at fast_hot and 0 V common mode, against 450 uV. In the estimate the input
+  pair gives about two thirds of the noise power and the reset switches, which stand in
+  for the integrating capacitors at the DC point, the other third. Five changes at
+  fast_hot, each one bench run:
+
+  ======================================  ==========  ===========  =========
+  Change                                  Noise (uV)  Energy (pJ)  tint (ns)
+  ======================================  ==========  ===========  =========
+  none (input pair 4 um, CF 4 um square)  451.4       0.276        1.73
+  tail 0.5/2 um instead of 0.5/1 um       459.6       0.289        3.05
+  CF 4.5 um square                        431.9       0.299        1.91
+  input pair 6 um                         396.0       0.297        1.79
+  input pair 8 um                         363.1       0.318        1.85
+  input pair 5 um                         419.7       0.287        1.76
+  ======================================  ==========  ===========  =========
+
+  Halving the tail current doubled the integration time but lowered the pair's
+  transconductance, and the reset switches' share rose, so the estimate got worse. A
+  wider pair raises its transconductance at the same current but adds drain capacitance
+  that is charged to VDDA in every decision. The pair is now 5 um wide, which leaves 7 %
+  on the noise row and 4 % on the energy row at fast_hot. A split of the VDDA charge at
+  fast_hot (6 um pair, 0.25 V common mode) gave 126 fC a decision in stage 1, 36 fC in
+  stage 2, 23 fC in the clock drivers and 20 fC in the SR latch. Stage 1 charges both
+  integrating nodes to VDDA although the latch has decided near its NMOS threshold, so
+  cutting the tail once the latch has decided would be the next saving.
+  The crossed corners then found 479.5 uV (4 um pair) and 449.6 uV (5 um pair) at
+  fast_hot_low, a hot die on a 1.08 V supply. There the input pair takes most of the
+  headroom at 0.5 V common mode and leaves the tail PMOS (0.5/1 um) 0.21 V, deep in
+  triode, with half its current. A tail of 0.5/0.5 um gives 429.2 uV at fast_hot_low
+  and 429.7 uV and 0.279 pJ at fast_hot, against 423.8 uV and 0.286 pJ for 0.7/0.7 um
+  and 414.4 uV and 0.294 pJ for 0.75/1 um. The tail is now 0.5/0.5 um, and
+  signoff/comparator_low_supply.toml keeps the hot low-supply crossings as corners
+  that CI runs.
 - **The .noise bias point was not the integration phase.** One clock inverter drove the
   tail and the resets together, so a mid-level clock gave a fifth of the real tail
   current and large reset-switch noise. Two skewed clock drivers now give a DC point
   with the tail on and the resets still holding.
+- **At fs, 1.08 V and 0 C the noise copy lost its bias.** With the 0.5/0.5 um tail the
+  crossed corners gave 3682 uV at 0 V common mode at fs_cold_low. The fast NMOS of the
+  reset driver pulled rst to 0.6 V at CLK = VDDA/2, so the reset switches no longer sank
+  the doubled tail current, fp and fn sat near 0.8 V and the input pair was in triode.
+  The decisions were right (no sequence error). The bench now sweeps the copy's CLK,
+  sets it where the tail driver's output has fallen to a twentieth of the supply, and
+  stops if rst is then below 0.9 of the supply. That point holds rst higher than
+  VDDA/2 did, so the estimate rose at every corner: 439.6 uV at fast_hot (429.7 uV
+  before), 440.0 uV at fast_hot_low and 359.6 uV at fs_cold_low.
+
+Layout
+------
+
+- **The kit's MOS generator broke the rules at 0.15 um width.** It places the gate
+  contact pad 0.16 um from the source and drain pads, which failed M1.b, M2.b, V1.b,
+  M1.d and M2.d. The cdac_driver inverter is drawn by hand in the array script instead,
+  with Activ widened at the contacts, the gate contact between the two devices, and IN
+  and OUT on Metal2. Its Metal2 at the output via also runs 0.05 um further for M2.c1.
+- **D1 and D0 came out 2 um wide.** The kit's cap_cmim generator clamps w and l to its
+  2 um default minimum. The script passes a minimum of 1.14 um, the MIM.a rule.
+- **LVS found a pnp instead of 35 PMOS.** Magic's GDS reader takes an NWell under
+  2.28 um tall as a pnp area. The drivers' well is now 2.45 um tall.
+- **The top plate's straps loaded some units more than others.** TopMetal1 spines over
+  two columns gave 1.57 to 2.50 fF of coupling from TOP to single bottom plates, and row
+  straps that stopped at the end cells' pads left the outer columns low. With the short
+  straps the ramp at tt gave 1.005 LSB, against 0.497 LSB on the schematic. TopMetal2
+  spines with a TopVia2 on each row, and straps run to the plate edge, bring the
+  coupling to 1.73 to 2.00 fF per unit and the ramp to 0.519 LSB. The two runs point to
+  the straps but do not prove them the cause.
+- **A TopMetal2 bus over the dummy ring added 5.6 fF to VSS.** The two spines now leave
+  the array by a single exit.
 
 Logic
 -----

@@ -22,8 +22,8 @@ Open items are keys of ``signoff/pending``.
      - high
      - The whole top-plate parasitic is budgeted at 3 % (60 fF a side). Every bench stays
        within ±0.85 V differential.
-     - ``ramp`` and ``function`` benches. Own row ``cdac_top_parasitic``. The measured
-       full scale of the extracted array waits for the layout (``cdac_side_layout``).
+     - ``ramp`` and ``function`` benches. Own row ``cdac_top_parasitic``. The ramp
+       bench prints the full scale of the extracted array (``full_scale_vpp``).
    * - R2
      - 32 hits per code leave so much estimation noise in the code-density test that the
        shuffled over unshuffled sigma-INL ratio reads 0.52 to 0.61 on a circuit whose
@@ -60,14 +60,16 @@ Open items are keys of ``signoff/pending``.
      - medium
      - The function bench converts 8 ramp and 16 sine frames, since the ramp bench
        converts 16 levels at every corner. ``power_ecg`` converts four frames at
-       250 kS/s and two at 2 kS/s, all judged after one fit. The plan's third ECG frame
-       was dropped because it took the run to 11.9 minutes.
+       250 kS/s and one at 2 kS/s, all judged after one fit, and averages the power over
+       the 500 us from the last 250 kS/s frame to the ECG frame. The plan's third ECG
+       frame was dropped because it took the run to 11.9 minutes, and the second when
+       the extracted array took it past 15.
      - ``function`` and ``power_ecg`` benches. Run times are in the README.
    * - N1
      - The array's own configuration of kind analog was thought to fail its lock check.
      - none
      - Not a fault. A configuration that includes no locked limits keeps its own rows.
-     - Not built yet: ``cdac_side_analog_config``.
+     - ``signoff/cdac_side.toml``, whose lock check passes with a note.
    * - S1
      - The comparator noise is a single figure at 0.5 V common mode, but D5 to D0 are
        decided below 0.04 V, where the PMOS pair has more overdrive and a shorter

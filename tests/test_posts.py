@@ -52,6 +52,14 @@ def test_ramp_reports_the_known_error(tmp_path):
     assert figures["code_error_lsb"] == pytest.approx(4.0, abs=0.6)
 
 
+def test_ramp_reports_the_full_scale_of_its_gain(tmp_path):
+    inputs, codes = ramp_case()
+    records.write(tmp_path / "ramp.txt", codes, inputs)
+    status, figures, text = run_post(tmp_path, "benches/ramp.py")
+    assert status == 0, text
+    assert figures["full_scale_vpp"] == pytest.approx(1024 / 480, abs=0.005)
+
+
 def test_ramp_prints_each_pointer(tmp_path):
     inputs, codes = ramp_case()
     records.write(tmp_path / "ramp.txt", codes, inputs, pointers=[3 * index % 31 for index in range(16)])
@@ -204,11 +212,11 @@ def test_power_ppg_averages_whole_frames_after_the_first(tmp_path):
 
 
 def test_power_ecg_uses_the_last_period(tmp_path):
-    starts = [3.13e-6, 7.13e-6, 11.13e-6, 15.13e-6, 515.13e-6, 1015.13e-6]
-    inputs = [-0.75, -0.25, 0.25, 0.75, -0.5, 0.6]
+    starts = [3.13e-6, 7.13e-6, 11.13e-6, 15.13e-6, 515.13e-6]
+    inputs = [-0.75, -0.25, 0.25, 0.75, -0.5]
     codes = [int(round(512 + level * 480)) for level in inputs]
-    # 1 uA on VDDA up to 515 us and 50 nA after, 20 nA on VREF throughout
-    vdda = lambda time: np.where(time < 515e-6, 1e-6, 50e-9)
+    # 1 uA on VDDA up to 15 us and 50 nA after, 20 nA on VREF throughout
+    vdda = lambda time: np.where(time < 15e-6, 1e-6, 50e-9)
     vref = lambda time: np.full_like(time, 20e-9)
     records.write(tmp_path / "power_ecg.txt", codes, inputs, frame_starts=starts,
                   extra=supplies(vdda, vref), step=50e-9)

@@ -80,7 +80,7 @@ N 20 500 60 500 {lab=VSS}
 C {lab_pin.sym} 60 500 2 0 {name=l16 sig_type=std_logic lab=VSS}
 T {weak N, only two small reset gates} -40 545 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MT
-l=1u
+l=0.5u
 w=0.5u
 ng=1
 m=1
@@ -95,10 +95,10 @@ N 470 -30 490 -30 {lab=VDDA}
 C {lab_pin.sym} 490 -30 2 0 {name=l19 sig_type=std_logic lab=VDDA}
 N 470 0 510 0 {lab=VDDA}
 C {lab_pin.sym} 510 0 2 0 {name=l20 sig_type=std_logic lab=VDDA}
-T {stage 1 tail, about 10 uA, fp/fn reach the stage 2 threshold in 2 to 7 ns} 410 45 0 0 0.15 0.15 {}
+T {stage 1 tail, short so that it still gives the pair its current in triode at 1.08 V and 70 C} 410 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 200 0 0 {name=MIP
 l=0.25u
-w=4u
+w=5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -112,10 +112,10 @@ N 370 170 390 170 {lab=t1}
 C {lab_pin.sym} 390 170 2 0 {name=l23 sig_type=std_logic lab=t1}
 N 370 200 410 200 {lab=VDDA}
 C {lab_pin.sym} 410 200 2 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {W*L = 1 um2 for offset, input at most 12.5 fF (CLK high)} 310 245 0 0 0.15 0.15 {}
+T {W*L = 1.25 um2: 5 um for the noise row at fast_hot, 6 um costs the energy row its margin} 310 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MIN
 l=0.25u
-w=4u
+w=5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -564,5 +564,6 @@ N 2650 180 2650 200 {lab=VSS}
 C {lab_pin.sym} 2650 200 2 0 {name=l128 sig_type=std_logic lab=VSS}
 T {wire load estimates} 2480 -80 0 0 0.2 0.2 {}
 T {The tail and reset drivers trip at different CLK levels. At CLK = VDDA/2 the stage 1 tail is on while\nrst still holds fp and fn, which gives the DC point for the noise estimate. The edge overlap costs a few fJ.} -40 -150 0 0 0.2 0.2 {}
+T {A dynamic integrating preamplifier (stage 1) driving a StrongARM latch (stage 2), followed by an SR latch.} -40 -360 0 0 0.25 0.25 {}
 T {Stage 2 draws no current until fp or fn passes the NMOS threshold, so it cannot fire at the CLK edge on its own mismatch.} -40 -290 0 0 0.2 0.2 {}
 T {Every node is reset each cycle (fp/fn to VSS, op/on to VDDA), and the SR latch sits behind inverters\nthat see the same state every reset, so a decision does not depend on the previous one.} -40 -220 0 0 0.2 0.2 {}

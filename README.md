@@ -21,6 +21,20 @@ SAR ADC with a reference ADC, section 5.3).
                     (VREF)                   (VDDD)
 ```
 
+## Blocks
+
+| Block | Circuit |
+|---|---|
+| bootstrap_switch | NMOS sampling switch whose gate a boot capacitor lifts by VDDA above the input during track |
+| cdac_side | 31 unit groups of four 4 Cu cells, D3 to D0 and a 1 Cu dummy, 512 Cu in all, each capacitor with its own cdac_driver inverter between VREF and VSS |
+| strongarm_comparator | a dynamic integrating preamplifier driving a StrongARM latch, followed by an SR latch |
+| clearshuffle_logic | sequencer, SAR register, 15-bit PRBS and barrel shifter, co-simulated from SystemVerilog |
+
+The macro holds no feedback amplifier and no self-biased block, so no stability or
+start-up row applies. The comparator's two stages are clocked and draw current only
+while they evaluate, the bootstrap switch charges its boot capacitor from VDDA in every
+hold phase, the CDAC drivers are inverters, and VREF comes from outside the macro.
+
 ## Results
 
 All figures are from the schematic (no layout is drawn yet) and come from one `signoff
@@ -69,23 +83,26 @@ steps resolve the latch the wrong way (`doc/design_notes.rst` has the runs).
 ## Set-up
 
 ```
-python3 -m pip install pytest numpy
-mkdir -p ~/.xschem
+make
+make test
 ```
 
-`make` builds the netlists and the co-simulated logic, runs the function bench at the
-typical corner and prints each frame's code. `make test` runs the measurement tests and
-`signoff run` on every configuration in `signoff/`, which is what CI does through
-`.ci/run`.
+`make` installs numpy and pytest for Python 3 if they are missing, creates
+`$HOME/.xschem`, builds the leaf netlists and the co-simulated logic, runs the function
+bench at the typical corner and prints each frame's code. `make test` runs the
+measurement tests and `signoff run` on every configuration in `signoff/`, which is what
+CI does through `.ci/run`.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | devices, models, standard cells, xschem symbols |
+| IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | devices, models, standard cells, xschem symbols, Magic technology and KLayout DRC deck |
 | ngspice 45 with XSPICE and OSDI | every bench, d_cosim co-simulation |
 | Verilator, through `ngspice vlnggen` | the logic inside the transistor benches |
 | xschem | netlists of the leaf cells |
+| Magic | drawing cdac_side from `layout/cdac_side.tcl`, and signoff's extraction |
+| netgen, KLayout | signoff's LVS and DRC of the drawn array |
 | Python 3 with numpy and pytest | post-processing and its tests |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
@@ -116,8 +133,10 @@ whole `signoff run` took 23 min 24 s on 8 cores, and `.ci/run` on a clean clone
 |---|---|
 | `xschem/` | leaf schematics and symbols: bootstrap_switch, cdac_driver, strongarm_comparator |
 | `spice/` | cdac_side, the analog core with its interface cells, and the macro with the co-simulated logic |
+| `layout/` | the Magic script that draws cdac_side, and the script of its picture |
 | `rtl/` | the conversion logic and its co-simulation shell |
 | `benches/` | ngspice decks and their post-processing |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | tests of the measurement code, with `cases/` for inputs written here |
-| `doc/` | design review and design notes |
+| `signoff/` | the configurations, the copy of the locked limits and the pending list |
+| `crossed/` | the crossed-corner configuration and its runner, outside CI (`make crossed`) |
+| `tests/` | tests of the measurement code, with `cases/` for inputs written here and `faults/` for the planted faults |
+| `doc/` | design review, design notes, crossed corners and the layout picture |
