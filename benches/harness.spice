@@ -30,13 +30,14 @@ Vdem dem_en 0 pwl(0 0 1u {vdd})
 * senses the comparator clock, the first stage's outputs and the regeneration nodes, and loads
 * none of them. Its 1 GHz curvature holds the step near 100 ps while the comparator evaluates and
 * is undecided, and again while a large input's lagging first-stage output rises through the
-* second stage's threshold after the decision, where 2.5 ns steps flipped a decided latch. It
-* drives a current into its own RC, because a voltage that jumps where a window closes stopped
-* the run.
-Bguard 0 guard I = (v(xmacro.xcore.comp_clk_b) > {vdd/2}) * 1m * sin(2*pi*1e9*time)
-+ * max((abs(v(xmacro.xcore.xcomparator.op) - v(xmacro.xcore.xcomparator.on)) < {vdd/2}),
-+ (max(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)) > {0.75*vdd}) * (min(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)) > {0.15*vdd})
-+ * (min(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)) < {0.6*vdd}))
+* second stage's threshold after the decision, where 2.5 ns steps flipped a decided latch. Its
+* windows open and close on ramps and it drives a current into its own RC, because a window that
+* switched in one step stopped runs with "timestep too small".
+Bguard 0 guard I = 1m * sin(2*pi*1e9*time) * min(1, uramp((v(xmacro.xcore.comp_clk_b) - {0.4*vdd})/{0.2*vdd}))
++ * max(min(1, uramp(({0.6*vdd} - abs(v(xmacro.xcore.xcomparator.op) - v(xmacro.xcore.xcomparator.on)))/{0.2*vdd})),
++ min(1, uramp((max(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)) - {0.7*vdd})/{0.1*vdd}))
++ * min(1, uramp((min(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)) - {0.1*vdd})/{0.1*vdd}))
++ * min(1, uramp(({0.65*vdd} - min(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)))/{0.1*vdd})))
 Cguard guard 0 1p
 Rguard guard 0 1k
 

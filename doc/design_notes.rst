@@ -172,7 +172,12 @@ Comparator
   voltage source, the wider guard stopped the run with "timestep too small" at 74.6 us,
   because its node jumped where a window closed at a nonzero phase of the sine. It now
   drives a current into 1 pF and 1 kOhm. The same run then gave 0.679 LSB with no wrong
-  decision, and a guard at 250 MHz in the second window gave the same.
+  decision, and a guard at 250 MHz in the second window gave the same. In the next
+  sign-off run mismatch sample 2 of the ramp still stopped with "timestep too small" at
+  53.8 us, during a decision. A hard window switches the guard's current between Newton
+  iterations when a sensed node sits at its threshold, and no step is then small enough
+  to converge. The windows now open and close on ramps (uramp), and the sample runs to
+  its end with 0.511 LSB.
 - **Mismatch samples decide against the held difference by up to 4 mV.** In the five
   mismatch samples of the ramp, 6 to 24 decisions disagree with the held top-plate
   difference by 0.54 to 4.0 mV, and in each sample they all have one sign, which is the
