@@ -39,7 +39,8 @@ Results
 Every figure below comes from ``make crossed`` on commit 3af5b22: the bootstrap, settling,
 droop and cdac runs from a working tree whose circuits and decks equal that commit, and the
 comparator runs again from the commit itself, once its noise bias had been mended (see
-below). The leaf cells are the xschem schematics, and cdac_side is its drawn layout,
+below). The later commit cf1f149 changes nothing that these runs simulate. The leaf cells are
+the xschem schematics, and cdac_side is its drawn layout,
 extracted with capacitance only, although ``signoff sim`` labels the rows "schematic". The
 comparator noise is a .noise estimate, the worst of 0.5, 0.25 and 0 V common mode. The first
 line gives each row's limit.
@@ -169,17 +170,18 @@ line gives each row's limit.
      - 0.227
      - 0
 
-All 88 figures meet their rows. Seven rows reach their worst value at a crossing rather than
-at a sign-off corner, five of them with a hot die on a 1.08 V supply, a pairing that the
-sign-off corners do not hold:
+All 88 figures meet their rows. Six rows reach their worst value at a crossing rather than at
+a sign-off corner, five of them with a hot die on a 1.08 V supply, a pairing that the sign-off
+corners do not hold. The sign-off figure beside each is its worst at the three sign-off
+corners in the sign-off run of commit cf1f149:
 
-- switch on resistance, 1.92 kOhm at slow_hot_low
-- device voltage, 1.43 V at slow_cold_high
-- comparator noise, 440 uV at fast_hot_low
-- D8 settling, 10.4 ns at slow_hot_low
-- settling error, 0.097 LSB at fast_hot_low
-- hold droop, 0.385 LSB at fast_hot_low
-- top-plate parasitic, 55.5 fF at fast_hot_low
+- switch on resistance, 1.92 kOhm at slow_hot_low, against 1.76 kOhm at slow_cold
+- device voltage, 1.43 V at slow_cold_high, against 1.41 V at fast_hot
+- comparator noise, 440.0 uV at fast_hot_low, against 439.6 uV at fast_hot
+- D8 settling, 10.4 ns at slow_hot_low, against 9.3 ns at slow_cold
+- settling error, 0.097 LSB at fast_hot_low, against 0.0039 LSB at slow_cold, the only
+  corner where the sign-off runs it
+- hold droop, 0.385 LSB at fast_hot_low, against 0.379 LSB at fast_hot
 
 What failed
 -----------

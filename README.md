@@ -26,7 +26,7 @@ SAR ADC with a reference ADC, section 5.3).
 | Block | Circuit |
 |---|---|
 | bootstrap_switch | NMOS sampling switch whose gate a boot capacitor lifts by VDDA above the input during track |
-| cdac_side | 31 unit groups of four 4 Cu cells, D3 to D0 and a 1 Cu dummy, 512 Cu in all, each capacitor with its own cdac_driver inverter between VREF and VSS |
+| cdac_side | 31 DEM units of four 4 Cu cells, D3 to D0 and a 1 Cu dummy, 512 Cu in all, with a cdac_driver inverter between VREF and VSS for each of the 35 groups |
 | strongarm_comparator | a dynamic integrating preamplifier driving a StrongARM latch, followed by an SR latch |
 | clearshuffle_logic | sequencer, SAR register, 15-bit PRBS and barrel shifter, co-simulated from SystemVerilog |
 
@@ -37,48 +37,90 @@ hold phase, the CDAC drivers are inverters, and VREF comes from outside the macr
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and come from one `signoff
-run signoff/clearshuffle.toml` on a clean clone of this circuit. Nothing here comes from
-the model, which is not built yet. The specification's rows are in the first table, the
-block budgets in the second.
+The figures come from the `.ci/run` of commit cf1f149 on a clean clone, which ran `signoff
+run` on `signoff/clearshuffle.toml`, `signoff/cdac_side.toml` and
+`signoff/comparator_low_supply.toml`. Every bench that holds cdac_side (the whole-circuit
+benches, cdac, settling, droop and array) simulates its drawn layout, extracted with
+capacitance only, and is marked "extracted" below. The bootstrap and comparator benches
+simulate the xschem schematics. signoff labels every row "schematic" in its own tables,
+although the run folders' netlists hold the extracted array. Nothing here comes from the
+model, which is not built yet.
 
-| Row | Limit | Result | Where | Status |
+| Row | Limit | Result | Corner | Source | Status |
+|---|---|---|---|---|---|
+| Ramp code error, 16 points, after offset and gain fit | ≤ 2 LSB | 0.584 / 0.471 / 0.004 | tt / slow_cold / fast_hot | extracted | met |
+| Ramp code error with mismatch, 5 samples | ≤ 2 LSB | 0.507, 0.511, 0.530, 0.507, 0.948 | tt | extracted | met |
+| Function code error, 8 ramp and 16 sine frames | ≤ 2 LSB | 0.633 (ramp 0.416, sine 0.633) | tt | extracted | met |
+| Settling of a full-scale step in a 1 us track | ≤ 0.5 LSB | 0.0039 | slow_cold | extracted | met |
+| Hold droop over one conversion | ≤ 0.5 LSB | 0.379 | fast_hot | extracted | met |
+| Analog power at 250 kS/s | ≤ 6 uW | 1.048 | tt | extracted | met |
+| Analog power at 2 kS/s | ≤ 150 nW | 10.68 | tt | extracted | met |
+| ECG code error | ≤ 2 LSB | 0.672 | tt | extracted | met |
+| Model, agreement, logic and flow rows | | not built | | | open |
+
+The function bench also runs at slow_cold and fast_hot, where it gives 0.763 and 0.691 LSB.
+The locked row judges it at typical only. The input full scale, from the ramp fit's gain on
+the extracted array, is 1.970, 1.972 and 1.967 Vpp differential at tt, slow_cold and
+fast_hot, against 2.0 Vpp with no top-plate parasitic.
+
+| Budget | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Ramp code error, 16 points, after offset and gain fit | ≤ 2 LSB | 0.497 / 0.511 / 0.004 | tt / slow_cold / fast_hot | met |
-| Ramp code error with mismatch, 5 samples | ≤ 2 LSB | 0.497, 0.487, 0.458, 0.515, 0.479 | tt | met |
-| Function code error, 8 ramp and 16 sine frames | ≤ 2 LSB | 0.534 (ramp 0.484, sine 0.534) | tt | met |
-| Settling of a full-scale step in a 1 us track | ≤ 0.5 LSB | 0.0042 | slow_cold | met |
-| Hold droop over one conversion | ≤ 0.5 LSB | 0.387 | fast_hot | met |
-| Analog power at 250 kS/s | ≤ 6 uW | 0.792 | tt | met |
-| Analog power at 2 kS/s | ≤ 150 nW | 8.96 | tt | met |
-| ECG code error | ≤ 2 LSB | 0.305 | tt | met |
-| Model, agreement, logic and flow rows | | not built | | open |
+| Switch on resistance, 0 to 1.0 V | ≤ 2 kOhm | 1.76 | slow_cold | schematic |
+| Switch off leakage, 1.0 V across | ≤ 0.3 nA | 0.237 | fast_hot | schematic |
+| Largest voltage across any switch device pair | ≤ 1.5 V | 1.41 | fast_hot | schematic |
+| Comparator noise, .noise estimate, worst common mode | ≤ 450 uV | 439.6 | fast_hot | schematic |
+| Comparator decision of 0.49 mV | ≤ 100 ns | 6.9 | slow_cold | schematic |
+| Comparator energy per decision | ≤ 0.3 pJ | 0.279 | fast_hot | schematic |
+| Comparator offset sigma at 0 V common mode, 5 samples | ≤ 5 mV | 2.45 | tt | schematic |
+| Comparator offset change from 0.5 V to 0 V, 5 samples | ≤ 1.95 mV | 0.91 | tt | schematic |
+| Comparator wrong decisions in its SAR-sequence test | 0 | 0 | every corner | schematic |
+| Comparator noise at 1.08 V and 70 C, .noise estimate | ≤ 450 uV | 440.0 | fast_hot_low | schematic |
+| CDAC D8 settling to 0.1 LSB | ≤ 50 ns | 9.3 | slow_cold | extracted |
+| Top-plate parasitic beyond the array | ≤ 60 fF | 55.5 | every corner | extracted |
+| Array alone, D8 settling with a 30 fF load | ≤ 50 ns | 9.32 | slow_cold | extracted |
 
-| Budget | Limit | Worst | Where |
-|---|---|---|---|
-| Switch on resistance, 0 to 1.0 V | ≤ 2 kOhm | 1.76 | slow_cold |
-| Switch off leakage, 1.0 V across | ≤ 0.3 nA | 0.237 | fast_hot |
-| Largest voltage across any switch device pair | ≤ 1.5 V | 1.41 | fast_hot |
-| Comparator noise, .noise estimate, worst common mode | ≤ 450 uV | 451.4 (missed) | fast_hot, 0 V |
-| Comparator decision of 0.49 mV | ≤ 100 ns | 10.5 | slow_cold |
-| Comparator energy per decision | ≤ 0.3 pJ | 0.276 | fast_hot |
-| Comparator offset sigma at 0 V common mode, 5 samples | ≤ 5 mV | 2.56 | tt |
-| Comparator offset change from 0.5 V to 0 V, 5 samples | ≤ 1.95 mV | 0.66 | tt |
-| Comparator wrong decisions in its SAR-sequence test | 0 | 0 | every corner |
-| CDAC D8 settling to 0.1 LSB | ≤ 50 ns | 5.1 | slow_cold |
-| Top-plate parasitic beyond the array | ≤ 60 fF | 54 | every corner |
+The low-supply comparator row comes from `signoff/comparator_low_supply.toml`, which keeps
+two crossed corners (a hot die on a 1.08 V supply) that first missed the noise row. The
+other crossings are run outside CI by `make crossed`, and `doc/crossed_corners.rst` holds
+their figures.
 
 Every whole-circuit run checks its own decisions. Its post script compares each
 comparator decision with the sign of the held top-plate difference at the comparator
 clock's rise and prints `wrong_decisions`, the count that disagrees by more than 0.5 mV.
-It is 0 in the ramp at every corner and in the function and both power runs, which own
-rows hold. In the mismatch samples the comparator offset moves the threshold, so 6 to 24
+It is 0 in the ramp and function runs at every corner and in both power runs, which own
+rows hold. In the mismatch samples the comparator offset moves the threshold, so 16 to 26
 decisions of each sample go against the held difference. There every decision must
 instead follow one threshold fitted to the run (`unexplained_decisions`, 0 in all five
-samples, with thresholds from -3.40 to +4.18 mV). A step guard in `benches/harness.spice` makes this
-hold: it bounds the simulator's time step while the comparator evaluates, since longer
-steps resolve the latch the wrong way (`doc/design_notes.rst` has the runs).
+samples, with thresholds from -5.62 to +2.51 mV). A step guard in `benches/harness.spice`
+makes this hold: it bounds the simulator's time step while the comparator evaluates, and
+again while a large input's lagging first-stage output rises after the decision, since
+longer steps resolve or flip the latch the wrong way (`doc/design_notes.rst` has the runs).
 `signoff/pending` lists every open item with its figure.
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project,
+and the check named must then fail. Both were caught in the CI run above.
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| fault_circuit | `signoff/clearshuffle.toml` | the bootstrap switch's boot capacitor drawn at a tenth of its area | switch_on_resistance |
+| fault_layout | `signoff/cdac_side.toml` | D0's bottom plate given D1's track in the array, which shorts the two | LVS |
+
+## Layout
+
+`layout/cdac_side.tcl` draws one CDAC side in Magic (`make layout`, written to
+`build/layout/`). The kit's cap_cmim cells sit in 16 by 8 slots at a 5.4 um pitch, one
+instance for each capacitor of the schematic. Each DEM unit takes one point-symmetric pair
+of slots near the centre and one far from it, D3's two cells lie on one diagonal of the
+four centre slots, D2 on the other, and D1, D0 and the dummy capacitor share the fourth. A
+ring of 52 dummy cells on VSS surrounds the array. The bottom plates leave on Metal4 tracks
+to a Metal3 channel above the 35 hand-drawn cdac_driver inverters along the bottom edge,
+and the top plate runs on TopMetal1 straps and two TopMetal2 spines, away from the
+bottom-plate wires. The cell is 97.2 by 75.0 um (7290 um2). `signoff/cdac_side.toml`
+passes the kit's DRC deck, LVS and its D8 settling row at every corner.
+
+![cdac_side](doc/cdac_side_layout.png)
 
 ## Set-up
 
@@ -88,10 +130,11 @@ make test
 ```
 
 `make` installs numpy and pytest for Python 3 if they are missing, creates
-`$HOME/.xschem`, builds the leaf netlists and the co-simulated logic, runs the function
-bench at the typical corner and prints each frame's code. `make test` runs the
-measurement tests and `signoff run` on every configuration in `signoff/`, which is what
-CI does through `.ci/run`.
+`$HOME/.xschem`, builds the leaf netlists, the co-simulated logic and the drawn array,
+runs the function bench at the typical corner and prints each frame's code. `make test`
+runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by
+side, which is what CI does through `.ci/run`. `make crossed` runs the crossed corners
+outside CI, and `make layout-plot` redraws the layout picture.
 
 ## Tools
 
@@ -111,21 +154,24 @@ CI does through `.ci/run`.
 
 ## Run times
 
-Wall time of one run at one corner on one thread. The sign-off run above ran up to eight
-at a time on 8 cores, and the function and power_ecg benches were also timed alone:
+Wall time of one run at one corner on one thread. In the `.ci/run` above, the three
+configurations ran side by side with up to eleven runs at a time on 8 cores, which nearly
+doubles a run's time. The ramp, function and power_ecg benches at tt were also timed alone,
+three at a time on the idle 8-core machine, from commit cf1f149:
 
-| Bench | Frames | In the sign-off run | Alone |
+| Bench | Frames | In the CI run | Alone |
 |---|---|---|---|
-| function | 8 ramp, 16 sine | 10 min 47 s | 8 min 56 s |
-| ramp | 16 | 6 min 15 s to 6 min 49 s | |
-| power_ppg | 6 | 2 min 23 s | |
-| power_ecg | 4 at 250 kS/s, 2 at 2 kS/s | 12 min 15 s | 12 min 30 s |
-| settling, droop | none (no logic) | 39 s, 14 s | |
+| function | 8 ramp, 16 sine | 9 min 8 s to 10 min 36 s | 8 min 9 s |
+| ramp | 16 | 10 min 23 s to 11 min 22 s | 5 min 27 s |
+| power_ppg | 6 | 2 min 27 s | |
+| power_ecg | 4 at 250 kS/s, 1 at 2 kS/s | 7 min 8 s | 5 min 37 s |
+| comparator | none (block bench) | 2 min 46 s to 4 min 24 s | |
+| cdac, bootstrap | none | 2 min 4 s to 2 min 15 s, 1 min 4 s to 1 min 9 s | |
+| settling, droop | none (no logic) | 43 s, 17 s | |
 
-The ECG run stays above 10 minutes, because 82 % of its time points fall in the idle
-cycles between its two ECG frames. Every run is inside our limit of 15 minutes. The
-whole `signoff run` took 23 min 24 s on 8 cores, and `.ci/run` on a clean clone
-24 min 22 s.
+Every run is inside our limit of 15 minutes alone, and signoff allows a whole-circuit run
+20 minutes so that a loaded CI machine does not time it out. `.ci/run` on a clean clone
+took 23 min 26 s.
 
 ## Files
 
