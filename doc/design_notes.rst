@@ -216,8 +216,10 @@ Comparator
   Halving the tail current doubled the integration time but lowered the pair's
   transconductance, and the reset switches' share rose, so the estimate got worse. A
   wider pair raises its transconductance at the same current but adds drain capacitance
-  that is charged to VDDA in every decision. The pair is now 5 um wide, which leaves 7 %
-  on the noise row and 4 % on the energy row at fast_hot. A split of the VDDA charge at
+  that is charged to VDDA in every decision. The pair is now 5 um wide, which left 7 %
+  on the noise row and 4 % on the energy row at fast_hot with the old tail and bias
+  point. With the tail and the noise bias below, the sign-off run of commit cf1f149
+  gives 439.6 uV and 0.279 pJ there, 2 % and 7 % inside the rows. A split of the VDDA charge at
   fast_hot (6 um pair, 0.25 V common mode) gave 126 fC a decision in stage 1, 36 fC in
   stage 2, 23 fC in the clock drivers and 20 fC in the SR latch. Stage 1 charges both
   integrating nodes to VDDA although the latch has decided near its NMOS threshold, so

@@ -563,7 +563,7 @@ C {lab_pin.sym} 2650 100 2 0 {name=l127 sig_type=std_logic lab=on}
 N 2650 180 2650 200 {lab=VSS}
 C {lab_pin.sym} 2650 200 2 0 {name=l128 sig_type=std_logic lab=VSS}
 T {wire load estimates} 2480 -80 0 0 0.2 0.2 {}
-T {The tail and reset drivers trip at different CLK levels. At CLK = VDDA/2 the stage 1 tail is on while\nrst still holds fp and fn, which gives the DC point for the noise estimate. The edge overlap costs a few fJ.} -40 -150 0 0 0.2 0.2 {}
+T {The tail and reset drivers trip at different CLK levels. Between the two trips the stage 1 tail is on while\nrst still holds fp and fn, which gives the DC point for the noise estimate. The edge overlap costs a few fJ.} -40 -150 0 0 0.2 0.2 {}
 T {A dynamic integrating preamplifier (stage 1) driving a StrongARM latch (stage 2), followed by an SR latch.} -40 -360 0 0 0.25 0.25 {}
 T {Stage 2 draws no current until fp or fn passes the NMOS threshold, so it cannot fire at the CLK edge on its own mismatch.} -40 -290 0 0 0.2 0.2 {}
 T {Every node is reset each cycle (fp/fn to VSS, op/on to VDDA), and the SR latch sits behind inverters\nthat see the same state every reset, so a decision does not depend on the previous one.} -40 -220 0 0 0.2 0.2 {}
