@@ -13,6 +13,9 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: function
 
+# MODEL, LOGIC, FLOW AND DATASHEET
+include model/model.mk benches/logic.mk flow/flow.mk doc/datasheet.mk
+
 # PYTHON AND XSCHEM SET-UP
 setup:
 	@python3 -c 'import numpy, pytest' 2>/dev/null \
@@ -34,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | setup
 $(COSIM): rtl/clearshuffle_cosim.sv $(RTL)
 	@rm -rf build/cosim && mkdir -p build/cosim
 	cp rtl/clearshuffle_cosim.sv build/cosim/clearshuffle_cosim.v
-	cd build/cosim && ngspice -b vlnggen -- -sv --top-module clearshuffle_cosim -Wno-fatal -Wno-lint \
+	cd build/cosim && ngspice -b vlnggen -- -sv --top-module clearshuffle_cosim \
 	  clearshuffle_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 	@printf 'VL_DATA(,dout_a,21,0)\nVL_DATA(,dout_b,21,0)\nVL_DATA(,dout_c,21,0)\nVL_DATA(,dout_d,21,0)\n' > build/cosim/expected_outputs.h
@@ -47,7 +50,7 @@ function: setup $(NETLISTS) $(COSIM) $(LAYOUT)
 
 # The configurations run side by side, each with its log under build/test/, and every one
 # must pass or end open.
-test: setup $(NETLISTS) $(COSIM) $(LAYOUT)
+test: setup $(NETLISTS) $(COSIM) $(LAYOUT) $(MODEL_BIN)
 	python3 -m pytest -q tests
 	@rm -rf build/test && mkdir -p build/test
 	@for config in $(CONFIGS); do \
@@ -62,6 +65,7 @@ test: setup $(NETLISTS) $(COSIM) $(LAYOUT)
 
 clean:
 	rm -rf build
+
 
 # CROSSED CORNERS
 .PHONY: crossed

@@ -14,7 +14,7 @@ module barrel_shifter (
 
   // ROTATE BY THE POINTER
   // unit k takes position (k - pointer) mod 31
-  assign doubled = {thermometer, thermometer} << pointer;
-  assign unit    = doubled[61:31];
+  assign doubled = {thermometer, thermometer};
+  assign unit    = doubled[6'd31 - 6'(pointer) +: 31];
 
 endmodule

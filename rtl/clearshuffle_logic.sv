@@ -139,6 +139,7 @@ module clearshuffle_logic #(
 
   // DEM POINTER
   logic [14:0] prbs_state;
+  logic [9:0]  unused_high_bits;
   logic [4:0]  low_bits;
 
   prbs15 #(.SEED(SEED)) sequence_generator (
@@ -148,7 +149,7 @@ module clearshuffle_logic #(
     .state(prbs_state)
   );
 
-  assign low_bits = prbs_state[4:0];
+  assign {unused_high_bits, low_bits} = prbs_state;
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n)

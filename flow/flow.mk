@@ -1,0 +1,5 @@
+# OPENROAD FLOW
+.PHONY: flow
+
+flow:
+	bash flow/run.sh

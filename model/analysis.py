@@ -1,0 +1,469 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BITS = 10
+CODES = 1 << BITS
+CHARGE_STEP = 5e-6 * 11e-9          # C, one pulse of the CDAC deck's charge sources
+CELLS_PER_UNIT = 16
+COMPARATOR_KNOTS = (0.0, 0.25, 0.5)   # V, common modes of the comparator tables
+PARASITIC_KNOTS = (0.0, 0.25, 0.5, 0.75, 1.0)
+LEAKAGE_KNOTS = (0.0, 0.25, 0.5, 0.75, 1.0)
+GROUP_NAMES = [f"u{k}" for k in range(31)] + ["d3", "d2", "d1", "d0"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class AnalysisError(Exception):
+    pass
+
+
+def knot_name(volts):
+    whole = int(math.floor(volts + 1e-9))
+    return f"{whole}v{int(round((volts - whole) * 100)):02d}"
+
+
+# READINGS
+def read_readings(path):
+    """Lines 'reading KIND VALUE...' of an ngspice log, by kind, as lists of floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise AnalysisError(f"no log {path}")
+    text = path.read_text(errors="replace")
+    for line in text.splitlines():
+        if re.match(r"\s*error\b", line, re.IGNORECASE) or "simulation(s) aborted" in line \
+                or "timestep too small" in line:
+            raise AnalysisError(f"{path}: {line.strip()}")
+    readings = {}
+    for line in text.splitlines():
+        if not line.startswith("reading "):
+            continue
+        fields = line.split()
+        values = []
+        for field in fields[2:]:
+            if not re.fullmatch(NUMBER, field):
+                raise AnalysisError(f"{path}: cannot read '{line.strip()}'")
+            values.append(float(field))
+        readings.setdefault(fields[1], []).append(values)
+    return readings
+
+
+def single(readings, kind, width, path):
+    rows = readings.get(kind, [])
+    if len(rows) != 1 or len(rows[0]) != width:
+        raise AnalysisError(f"{path}: expected one '{kind}' reading of {width} values")
+    return rows[0]
+
+
+def indexed(readings, kind, width, count, path, keys=1):
+    """Rows of a kind keyed by their first keys values, each index exactly once."""
+    table = {}
+    for row in readings.get(kind, []):
+        if len(row) != keys + width:
+            raise AnalysisError(f"{path}: a '{kind}' reading has {len(row)} values")
+        key = tuple(int(round(value)) for value in row[:keys])
+        if key in table:
+            raise AnalysisError(f"{path}: '{kind}' {key} read twice")
+        table[key] = row[keys:]
+    if len(table) != count:
+        raise AnalysisError(f"{path}: {len(table)} of {count} '{kind}' readings")
+    return table
+
+
+# CDAC
+def cdac_parameters(path):
+    """Group capacitances, dummy and parasitic tables of both sides from the CDAC deck.
+
+    The parasitic is what the differential response needs: the charge step on one plate over
+    the difference it makes, which counts the coupling to the other plate twice.
+    """
+    readings = read_readings(path)
+    vref = single(readings, "vref", 1, path)[0]
+    samples = indexed(readings, "sample", 3, 5, path)
+    levels = indexed(readings, "level", 2, 5, path)
+    charges = indexed(readings, "charge", 2, 15, path, keys=2)
+    groups = indexed(readings, "group", 4, 35, path)
+    if not 0.9 < vref < 1.1:
+        raise AnalysisError(f"{path}: VREF read {vref} V")
+
+    result = {"vref": vref}
+    sources = np.array([samples[(level,)][0] for level in range(5)])
+    if np.any(np.diff(sources) <= 0.1):
+        raise AnalysisError(f"{path}: the sampled levels do not rise")
+    for side, column in (("p", 0), ("n", 1)):
+        pedestals = np.array([samples[(level,)][1 + column] for level in range(5)])
+        if np.any(np.abs(pedestals) > 0.05):
+            raise AnalysisError(f"{path}: a held level is more than 50 mV off its input")
+        other = 1 - column
+        common_levels, common_caps, differential_levels, differential_caps = [], [], [], []
+        for level in range(5):
+            start = levels[(level,)][column]
+            after_p = charges[(level, 1)]
+            after_n = charges[(level, 2)]
+            after_both = charges[(level, 3)]
+            own_step = (after_p if side == "p" else np.subtract(after_n, after_p))[column]
+            other_step = (after_p if side == "p" else np.subtract(after_n, after_p))[other]
+            back_step = after_both[column] - after_n[column]
+            if own_step <= 1e-3 or back_step >= -1e-3 or abs(other_step) >= own_step:
+                raise AnalysisError(f"{path}: charge steps at level {level} are not plausible")
+            differential_levels.append(start + own_step / 2)
+            differential_caps.append(CHARGE_STEP / (own_step - other_step))
+            common_levels.append(start + (after_n[column] + after_both[column]) / 2)
+            common_caps.append(-CHARGE_STEP / back_step)
+
+        order = np.argsort(common_levels)
+        common_levels = np.array(common_levels)[order]
+        common_caps = np.array(common_caps)[order]
+        caps = []
+        for group in range(35):
+            start_p, start_n, drop_p, drop_n = groups[(group,)]
+            start, drop = (start_p, drop_p) if side == "p" else (start_n, drop_n)
+            if drop <= 0:
+                raise AnalysisError(f"{path}: group {group} of side {side} did not move its plate")
+            caps.append(drop * np.interp(start - drop / 2, common_levels, common_caps) / vref)
+        caps = np.array(caps)
+        dummy = caps[:31].mean() / CELLS_PER_UNIT
+
+        order = np.argsort(differential_levels)
+        differential_levels = np.array(differential_levels)[order]
+        differential_caps = np.array(differential_caps)[order]
+        parasitic = np.interp(PARASITIC_KNOTS, differential_levels, differential_caps) \
+            - caps.sum() - dummy
+        result[side] = {
+            "pedestal": np.interp(PARASITIC_KNOTS, sources, pedestals),
+            "caps": caps,
+            "dummy": dummy,
+            "parasitic": parasitic,
+            "coupling": float(np.mean(np.interp(common_levels, differential_levels,
+                                                differential_caps) - common_caps) / 2),
+            "total": float(np.interp(0.5, differential_levels, differential_caps)),
+        }
+    return result
+
+
+# COMPARATOR
+def noise_estimate(spectrum_path, integration_time):
+    """Input-referred noise in V rms: the density weighted with sinc^2(f * tint), the
+    response of an integrator over tint. An estimate, since .noise sees a static bias."""
+    spectrum_path = Path(spectrum_path)
+    if not spectrum_path.is_file():
+        raise AnalysisError(f"no noise spectrum {spectrum_path}")
+    try:
+        data = np.loadtxt(spectrum_path, ndmin=2)
+    except ValueError as error:
+        raise AnalysisError(f"{spectrum_path}: {error}") from None
+    if data.shape[0] < 20 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise AnalysisError(f"{spectrum_path}: not a spectrum of frequency and density")
+    frequency, density = data[:, 0], data[:, 1]
+    if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise AnalysisError(f"{spectrum_path}: not a spectrum of frequency and density")
+    weighted = density ** 2 * np.sinc(frequency * integration_time) ** 2
+    return float(np.sqrt(np.sum((weighted[1:] + weighted[:-1]) / 2 * np.diff(frequency))))
+
+
+def comparator_parameters(transient_log, noise_log, spectra_folder):
+    """Offsets and noise at 0, 0.25 and 0.5 V common mode, in V.
+
+    The trip point is the input difference that balances the comparator, so the model's
+    offset, which is added to vtop_p - vtop_n, is its negative.
+    """
+    readings = read_readings(transient_log)
+    trips = indexed(readings, "trip", 1, 3, transient_log)
+    times = indexed(readings, "tint", 1, 3, transient_log)
+    single(read_readings(noise_log), "noise_bias", 1, noise_log)
+    offsets, noises, integration = {}, {}, {}
+    # deck copies 0, 1 and 2 hold 0.5, 0.25 and 0 V common mode
+    for copy, volts in enumerate((0.5, 0.25, 0.0)):
+        trip = trips[(copy,)][0]
+        tint = times[(copy,)][0]
+        if abs(trip) > 0.03:
+            raise AnalysisError(f"{transient_log}: trip point {trip} V at {volts} V is outside the search")
+        if not 1e-11 < tint < 1e-7:
+            raise AnalysisError(f"{transient_log}: integration time {tint} s at {volts} V")
+        offsets[volts] = -trip
+        integration[volts] = tint
+        noises[volts] = noise_estimate(Path(spectra_folder) / f"noise_{knot_name(volts)}.txt", tint)
+    return {"offset": offsets, "noise": noises, "integration": integration}
+
+
+# LEAKAGE
+def leakage_parameters(path):
+    """Switch off leakage into the top plate in A, by input and top-plate voltage."""
+    readings = read_readings(path)
+    table = {}
+    for row in readings.get("leakage", []):
+        if len(row) != 3:
+            raise AnalysisError(f"{path}: a leakage reading has {len(row)} values")
+        key = (round(row[0], 6), round(row[1], 6))
+        if key in table:
+            raise AnalysisError(f"{path}: leakage at {key} read twice")
+        table[key] = row[2]
+    for vin in LEAKAGE_KNOTS:
+        for vtop in LEAKAGE_KNOTS:
+            if (vin, vtop) not in table:
+                raise AnalysisError(f"{path}: no leakage at input {vin} V and top plate {vtop} V")
+            if abs(table[(vin, vtop)]) > 1e-6:
+                raise AnalysisError(f"{path}: leakage of {table[(vin, vtop)]} A is not plausible")
+    return table
+
+
+# PARAMETER FILE
+def build_parameters(cdac, comparator, leakage, temperature_c, clock_period=250e-9):
+    parameters = {}
+    for side in ("p", "n"):
+        for name, value in zip(GROUP_NAMES, cdac[side]["caps"]):
+            parameters[f"cap_{side}_{name}"] = float(value)
+        parameters[f"cap_{side}_dummy"] = float(cdac[side]["dummy"])
+        for volts, value in zip(PARASITIC_KNOTS, cdac[side]["parasitic"]):
+            parameters[f"parasitic_{side}_{knot_name(volts)}"] = float(value)
+        for volts, value in zip(PARASITIC_KNOTS, cdac[side]["pedestal"]):
+            parameters[f"pedestal_{side}_{knot_name(volts)}"] = float(value)
+    for volts in COMPARATOR_KNOTS:
+        parameters[f"offset_{knot_name(volts)}"] = comparator["offset"][volts]
+        parameters[f"noise_{knot_name(volts)}"] = comparator["noise"][volts]
+    for vin in LEAKAGE_KNOTS:
+        for vtop in LEAKAGE_KNOTS:
+            parameters[f"leakage_{knot_name(vin)}_{knot_name(vtop)}"] = leakage[(vin, vtop)]
+    parameters["temperature"] = temperature_c + 273.15
+    parameters["clock_period"] = clock_period
+    return parameters
+
+
+def write_parameters(parameters, path):
+    with open(path, "w") as file:
+        for name, value in parameters.items():
+            file.write(f"{name} {value:.9e}\n")
+
+
+def read_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise AnalysisError(f"no parameter file {path}")
+    parameters = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2 or not re.fullmatch(r"[a-z_0-9]+", fields[0]) \
+                or not re.fullmatch(NUMBER, fields[1]):
+            raise AnalysisError(f"{path}:{number}: not 'name value'")
+        if fields[0] in parameters:
+            raise AnalysisError(f"{path}:{number}: {fields[0]} given twice")
+        parameters[fields[0]] = float(fields[1])
+    if not parameters:
+        raise AnalysisError(f"{path} holds no parameters")
+    return parameters
+
+
+def sampling_gain(cdac, side="p"):
+    """Slope of the held level against the input, from the pedestal at 0 and 1.0 V."""
+    pedestal = cdac[side]["pedestal"]
+    return 1 + (pedestal[-1] - pedestal[0]) / (PARASITIC_KNOTS[-1] - PARASITIC_KNOTS[0])
+
+
+def full_scale_vpp(cdac, side="p"):
+    """Differential full scale that the array, its parasitic and the sampling gain give."""
+    array = cdac[side]["caps"].sum() + cdac[side]["dummy"]
+    return 2 * cdac["vref"] * array / cdac[side]["total"] / sampling_gain(cdac, side)
+
+
+# MODEL OUTPUT
+def read_frames(path, frames=None):
+    """Frame lines of the model driver: frame, sampling time, input, code, pointer."""
+    path = Path(path)
+    if not path.is_file():
+        raise AnalysisError(f"no frame file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 5 or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise AnalysisError(f"{path}:{number}: not 'frame time vdiff code pointer'")
+        rows.append([float(field) for field in fields])
+    data = np.array(rows).reshape(-1, 5)
+    if frames is not None and len(data) != frames:
+        raise AnalysisError(f"{path}: {len(data)} of {frames} frames")
+    if len(data) == 0 or np.any(data[:, 0] != np.arange(len(data))):
+        raise AnalysisError(f"{path}: frames missing or out of order")
+    codes = data[:, 3]
+    if np.any(codes < 0) or np.any(codes >= CODES) or np.any(codes != np.round(codes)):
+        raise AnalysisError(f"{path}: a code outside 0 to {CODES - 1}")
+    return {"frame": data[:, 0].astype(int), "time": data[:, 1], "vdiff": data[:, 2],
+            "code": codes.astype(int), "pointer": data[:, 4].astype(int)}
+
+
+def read_histogram(path):
+    path = Path(path)
+    if not path.is_file():
+        raise AnalysisError(f"no histogram {path}")
+    hits = np.full(CODES, -1)
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2 or not all(field.isdigit() for field in fields):
+            raise AnalysisError(f"{path}:{number}: not 'code hits'")
+        code, count = int(fields[0]), int(fields[1])
+        if code >= CODES or hits[code] >= 0:
+            raise AnalysisError(f"{path}:{number}: code {code} out of range or repeated")
+        hits[code] = count
+    if np.any(hits < 0):
+        raise AnalysisError(f"{path}: codes missing")
+    return hits
+
+
+# SNDR
+def spectrum_db(codes):
+    """One-sided power spectrum in dB of full scale, DC removed."""
+    values = np.asarray(codes, dtype=float)
+    values = values - values.mean()
+    power = np.abs(np.fft.rfft(values)) ** 2
+    full_scale = (CODES / 2 * len(values) / 2) ** 2   # bin of a sine of 512 codes peak
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(power / full_scale)
+
+
+def sndr_db(codes, cycles):
+    """SNDR of a coherent record: the signal bin against every other bin but DC."""
+    values = np.asarray(codes, dtype=float)
+    if values.ndim != 1 or len(values) < 16:
+        raise AnalysisError("an SNDR record needs at least 16 codes")
+    if not 0 < cycles < len(values) / 2 or cycles != int(cycles):
+        raise AnalysisError(f"{cycles} cycles is not a coherent tone of {len(values)} samples")
+    if math.gcd(int(cycles), len(values)) != 1:
+        raise AnalysisError(f"{cycles} cycles in {len(values)} samples repeat codes")
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    signal = power[int(cycles)]
+    rest = power[1:].sum() - signal
+    if signal <= 0 or rest <= 0:
+        raise AnalysisError("the record has no tone or no noise")
+    return float(10 * np.log10(signal / rest))
+
+
+# CODE-DENSITY INL
+def code_density_inl(hits):
+    """DNL and end-point INL in LSB of codes 1 to 1022 from a ramp's histogram.
+
+    INL of code k is the position of its upper transition against the line through the
+    lower transition of code 1 and the upper transition of code 1022.
+    """
+    hits = np.asarray(hits, dtype=float)
+    if hits.shape != (CODES,):
+        raise AnalysisError(f"a histogram needs {CODES} codes")
+    inner = hits[1:CODES - 1]
+    if hits[0] <= 0 or hits[CODES - 1] <= 0:
+        raise AnalysisError("the ramp does not reach both end codes")
+    dnl = inner / inner.mean() - 1
+    inl = np.cumsum(dnl)
+    return dnl, inl
+
+
+def pooled_sigma(curves):
+    """Standard deviation of INL over codes, pooled over runs, each about its own mean."""
+    curves = [np.asarray(curve, dtype=float) for curve in curves]
+    if not curves or any(curve.ndim != 1 or len(curve) < 2 for curve in curves):
+        raise AnalysisError("pooling needs curves of at least two codes")
+    squares = sum(float(np.sum((curve - curve.mean()) ** 2)) for curve in curves)
+    degrees = sum(len(curve) - 1 for curve in curves)
+    return math.sqrt(squares / degrees)
+
+
+# COMMANDS
+def command_parameters(arguments):
+    folder = Path(arguments.folder)
+    cdac = cdac_parameters(folder / "cdac.log")
+    comparator = comparator_parameters(folder / "comparator.log", folder / "comparator_noise.log",
+                                       folder)
+    leakage = leakage_parameters(folder / "leakage.log")
+    parameters = build_parameters(cdac, comparator, leakage, arguments.temperature)
+    write_parameters(parameters, arguments.output)
+    read_parameters(arguments.output)
+
+    figures = {}
+    for volts in (0.5, 0.25, 0.0):
+        figures[f"offset_{knot_name(volts)}_mv"] = comparator["offset"][volts] * 1e3
+    for volts in (0.5, 0.25, 0.0):
+        figures[f"noise_{knot_name(volts)}_uv_estimate"] = comparator["noise"][volts] * 1e6
+    for side in ("p", "n"):
+        figures[f"parasitic_{side}_ff"] = float(np.mean(cdac[side]["parasitic"])) * 1e15
+        figures[f"coupling_{side}_ff"] = cdac[side]["coupling"] * 1e15
+        figures[f"cu_{side}_ff"] = cdac[side]["dummy"] * 1e15
+        figures[f"sampling_gain_{side}"] = sampling_gain(cdac, side)
+    figures["full_scale_vpp"] = full_scale_vpp(cdac)
+    figures["leakage_na"] = max(abs(leakage[(1.0, 0.0)]), abs(leakage[(0.0, 1.0)])) * 1e9
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def command_sndr(arguments):
+    frames = read_frames(arguments.frames, arguments.count)
+    value = sndr_db(frames["code"], arguments.cycles)
+    if arguments.spectrum:
+        spectrum = spectrum_db(frames["code"])[1:]
+        frequency = np.arange(1, len(spectrum) + 1) * arguments.rate / len(frames["code"])
+        np.savetxt(arguments.spectrum, np.column_stack([frequency, spectrum]), fmt="%.6e",
+                   header="frequency_hz power_dbfs")
+    print(f"{arguments.name} = {value:.4f}")
+
+
+def command_inl(arguments):
+    results = {}
+    for label, pattern in (("dem", arguments.shuffled), ("fixed", arguments.fixed)):
+        paths = sorted(Path(arguments.folder).glob(pattern))
+        if len(paths) != arguments.runs:
+            raise AnalysisError(f"{len(paths)} of {arguments.runs} histograms match {pattern}")
+        curves = []
+        for path in paths:
+            hits = read_histogram(path)
+            if hits[1:CODES - 1].mean() < arguments.min_hits:
+                raise AnalysisError(f"{path}: fewer than {arguments.min_hits} hits a code")
+            curves.append(code_density_inl(hits)[1])
+        results[label] = pooled_sigma(curves)
+        if arguments.curves:
+            np.savetxt(Path(arguments.folder) / f"inl_{label}.txt",
+                       np.column_stack([np.arange(1, CODES - 1), curves[0]]), fmt=["%d", "%.6f"],
+                       header=f"code inl_lsb, {paths[0].name}")
+    print(f"sigma_inl_dem_lsb = {results['dem']:.5f}")
+    print(f"sigma_inl_fixed_lsb = {results['fixed']:.5f}")
+    print(f"sigma_inl_ratio = {results['dem'] / results['fixed']:.5f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model parameters, SNDR and code-density INL")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    parameters = commands.add_parser("parameters", help="parameter file from the block runs")
+    parameters.add_argument("folder")
+    parameters.add_argument("output")
+    parameters.add_argument("--temperature", type=float, required=True, help="C")
+    parameters.set_defaults(run=command_parameters)
+
+    sndr = commands.add_parser("sndr", help="SNDR of a coherent record of frames")
+    sndr.add_argument("frames")
+    sndr.add_argument("--count", type=int, required=True)
+    sndr.add_argument("--cycles", type=int, required=True)
+    sndr.add_argument("--name", required=True)
+    sndr.add_argument("--rate", type=float, default=250e3, help="S/s, for the spectrum file")
+    sndr.add_argument("--spectrum")
+    sndr.set_defaults(run=command_sndr)
+
+    inl = commands.add_parser("inl", help="pooled sigma INL of code-density histograms")
+    inl.add_argument("folder")
+    inl.add_argument("--shuffled", required=True, help="glob of the DEM_EN = 1 histograms")
+    inl.add_argument("--fixed", required=True, help="glob of the DEM_EN = 0 histograms")
+    inl.add_argument("--runs", type=int, required=True)
+    inl.add_argument("--min-hits", type=float, default=256)
+    inl.add_argument("--curves", action="store_true", help="keep the first run's INL curves")
+    inl.set_defaults(run=command_inl)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except AnalysisError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
