@@ -8,6 +8,7 @@ RTL        := rtl/clearshuffle_logic.sv rtl/prbs15.sv rtl/barrel_shifter.sv rtl/
 COSIM      := build/cosim/clearshuffle_cosim.so
 LAYOUT     := build/layout/cdac_side.gds
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= 10
 
 .PHONY: all setup netlists cosim function test clean
 
@@ -49,13 +50,14 @@ function: setup $(NETLISTS) $(COSIM) $(LAYOUT)
 	@cat build/signoff/clearshuffle.sim.function/spec/function/tt/post.log
 
 # The configurations run side by side, each with its log under build/test/, and every one
-# must pass or end open.
+# must pass or end open. Each takes ten jobs, because the machine gains throughput up to about
+# twelve simulations at once, and signoff shares a run's jobs evenly among its faults.
 test: setup $(NETLISTS) $(COSIM) $(LAYOUT) $(MODEL_BIN)
 	python3 -m pytest -q tests
 	@rm -rf build/test && mkdir -p build/test
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  { signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; } & \
+	  { signoff run $$config -j $(SIGNOFF_JOBS) > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; } & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -276,3 +276,40 @@ Logic
   keeps it at 0 (31 maps to 0) for several frames. The first default seed started such
   a run in frame 3. The default seed is now one whose first 48 frames repeat no pointer.
   Runs still occur later in the 32,767-frame sequence, in about one frame in 32.
+- **Verilator's -Wall flagged unused bits.** The barrel shifter dropped the low half of
+  a left-shifted doubled word, and the pointer used only five of the PRBS's fifteen
+  bits. The shifter now selects a 31-bit slice of the doubled word and the PRBS's upper
+  bits are named as unused. Every request and pointer gave the same units before and
+  after, compared in Icarus. The co-simulation build and the lint now run without any
+  -Wno flag.
+
+Model
+-----
+
+- **Model codes missed the transistor ramp by 1 LSB in four frames.** The first model
+  held the input exactly, but the sampling switch leaves a pedestal of -1.2 mV at 0 V
+  input and -1.6 to -1.8 mV above 0.25 V, which is not linear in the input. The
+  characterisation now tracks five input levels and the model adds the pedestal from
+  that table, and 14 of the 16 codes then equal the transistors' (two differ by
+  1 LSB, agreement bench at tt by ``signoff sim``, extracted array).
+- **Toggling every driver at three common modes took 207 s.** The CDAC deck instead walks
+  both plates down from 1.0 V in the order of a conversion, one group at a time, and
+  puts a known charge on each plate at five levels. The cap_cmim model is linear, so a
+  group reads the same at every level (within 1e-4 in a three-level trial), and only the
+  parasitic is taken against voltage.
+- **Sigma INL is larger than the plan's estimate.** The plan expected 0.04 LSB shuffled
+  and 0.13 LSB fixed. The model bench at the three corners (``signoff sim``) gives 0.12
+  to 0.15 and 0.31 to 0.37 LSB, because the
+  characterised array is not ideal before the 1 % mismatch is added. The extracted units
+  rise from 64.05 fF (U0) to 64.33 fF (U30) with their wiring, D1 and D0 lie 2 % and
+  5.7 % above their share of the units, and the pedestal bows the transfer. With noise
+  and mismatch off the model still gives 0.145 LSB shuffled. The rows are met, but the
+  ratio's margin is thin (0.38 to 0.42 against 0.5). The unit gradient and the small
+  binary cells are the places to look first in the next layout.
+- **The INL analysis stopped on a missing code.** The code-density analysis refused a
+  histogram with an empty code, so the unshuffled runs of an array with a short unit
+  gave no figure at all. A missing code is a DNL of -1 LSB and is now counted as such.
+  Only an unreached end code stops the analysis.
+- **A tie went to the wrong side.** With ``>`` the ideal model gave code 511 at 0 V input
+  instead of 512. The comparator equation decides with ``>=``, so a tie goes to P and
+  the ideal model gives exactly the ideal transfer.

@@ -23,10 +23,12 @@ echo "note: noise_*_uv_estimate and the SNDR and INL figures use the comparator 
   +parameters="$folder/parameters.txt" +seed="$noise_seed" > "$folder/nyquist.txt"
 python3 model/analysis.py sndr "$folder/nyquist.txt" --count 4096 --cycles 2039 \
   --name sndr_nyquist_db --rate 250e3 --spectrum "$folder/spectrum_nyquist.txt"
-"$model" --sine $amplitude 2039 --frames 4096 --mode 1 \
-  +parameters="$folder/parameters.txt" +seed="$noise_seed" > "$folder/ecg.txt"
-python3 model/analysis.py sndr "$folder/ecg.txt" --count 4096 --cycles 2039 \
-  --name sndr_ecg_db --rate 2e3 --spectrum "$folder/spectrum_ecg.txt"
+if [ -z "$seed" ]; then
+  "$model" --sine $amplitude 2039 --frames 4096 --mode 1 \
+    +parameters="$folder/parameters.txt" +seed="$noise_seed" > "$folder/ecg.txt"
+  python3 model/analysis.py sndr "$folder/ecg.txt" --count 4096 --cycles 2039 \
+    --name sndr_ecg_db --rate 2e3 --spectrum "$folder/spectrum_ecg.txt"
+fi
 echo "block runs and SNDR took $((SECONDS - started)) s" >&2
 
 # INL

@@ -106,6 +106,8 @@ and the check named must then fail. Both were caught in the CI run above.
 |---|---|---|---|
 | fault_circuit | `signoff/clearshuffle.toml` | the bootstrap switch's boot capacitor drawn at a tenth of its area | switch_on_resistance |
 | fault_layout | `signoff/cdac_side.toml` | D0's bottom plate given D1's track in the array, which shorts the two | LVS |
+| fault_circuit_model | `signoff/clearshuffle.toml` | the fourth capacitor of DEM unit 30 left out of the drawn array, so the unit holds 12 Cu | model_sndr |
+| fault_logic | `signoff/clearshuffle.toml` | the barrel shifter rotating the units the wrong way | logic_bench |
 
 ## Layout
 
@@ -143,6 +145,10 @@ outside CI, and `make layout-plot` redraws the layout picture.
 | IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | devices, models, standard cells, xschem symbols, Magic technology and KLayout DRC deck |
 | ngspice 45 with XSPICE and OSDI | every bench, d_cosim co-simulation |
 | Verilator, through `ngspice vlnggen` | the logic inside the transistor benches |
+| Verilator with a C++ driver | the real-number model (`make model`), the logic testbench and the RTL lint (`make lint`) |
+| Icarus Verilog | the reset test of the logic |
+| OpenROAD flow scripts with Yosys and OpenROAD | place and route of the logic with sg13g2_stdcell (`flow/run.sh`) |
+| matplotlib | the datasheet's plots (`make datasheet` installs it) |
 | xschem | netlists of the leaf cells |
 | Magic | drawing cdac_side from `layout/cdac_side.tcl`, and signoff's extraction |
 | netgen, KLayout | signoff's LVS and DRC of the drawn array |
@@ -181,8 +187,10 @@ took 23 min 26 s.
 | `spice/` | cdac_side, the analog core with its interface cells, and the macro with the co-simulated logic |
 | `layout/` | the Magic script that draws cdac_side, and the script of its picture |
 | `rtl/` | the conversion logic and its co-simulation shell |
-| `benches/` | ngspice decks and their post-processing |
+| `model/` | the real-number model, its driver, its block characterisation decks and analysis |
+| `benches/` | ngspice decks and their post-processing, the agreement bench, the logic testbenches |
+| `flow/` | the OpenROAD flow configuration, SDC and the script that runs it |
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `crossed/` | the crossed-corner configuration and its runner, outside CI (`make crossed`) |
 | `tests/` | tests of the measurement code, with `cases/` for inputs written here and `faults/` for the planted faults |
-| `doc/` | design review, design notes, crossed corners and the layout picture |
+| `doc/` | the datasheet with its plot script and plots, design review, design notes, crossed corners and the layout picture |
