@@ -28,6 +28,7 @@ SOURCES = {
     "agreement": TRANSISTORS,
     "bootstrap": "schematic",
     "comparator": "schematic",
+    "comparator_offset": "schematic",
     "model": "model, parameters from block runs on the extracted array",
     "logic": "RTL",
     "logic_reset": "RTL",
@@ -478,6 +479,7 @@ def main(argv=None):
     parser.add_argument("--converter", default="build/signoff/clearshuffle")
     parser.add_argument("--array", default="build/signoff/cdac_side")
     parser.add_argument("--comparator", default="build/signoff/comparator_low_supply")
+    parser.add_argument("--extremes", default="build/signoff/function_corners")
     parser.add_argument("--model", help="the model bench's run folder (default: spec/model/tt of the converter's run)")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
@@ -488,7 +490,7 @@ def main(argv=None):
     model = Path(args.model) if args.model else Path(args.converter) / "spec" / "model" / "tt"
 
     verdicts, specification, budgets, configurations = {}, [], [], []
-    for folder in (args.converter, args.array, args.comparator):
+    for folder in (args.converter, args.array, args.comparator, args.extremes):
         name = read_report(Path(folder) / "report.json").name
         configurations.append(read_configuration(ROOT / "signoff" / f"{name}.toml"))
         verdicts[name], lines = result_lines(configurations[-1], folder)

@@ -271,8 +271,8 @@ Every table row and plot below names its source:
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the
 comparator noise is an estimate from .noise at the DC point of its integration phase, the
-worst of 0.5, 0.25 and 0 V common mode. Rows marked "not run" belong to parts that are not
-built yet. They stand in the project's pending list, and no release is cut while any does.
+worst of 0.5, 0.25 and 0 V common mode. A row marked "not run" has no figure in the run
+named below, and stands in the project's pending list.
 
 .. include:: datasheet_results.rst
 

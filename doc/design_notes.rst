@@ -72,6 +72,27 @@ Run time
   250 kS/s frame to the start of the ECG frame, which the logic spaces 500 us apart, so
   the window holds one conversion and one whole ECG idle stretch, as any ECG period
   does. The code error is still fitted over all five frames.
+- **CI took 40 min 48 s with the model, agreement, logic and flow benches.** The first
+  clean-clone run of every configuration passed, but its spec phase took 31.5 minutes
+  and its faults 7.3. Three causes: the machine's throughput, which grows up to about
+  twelve simulations at once (a ramp took 5.5 minutes three at a time, 7.7 minutes five
+  at a time and 10.9 minutes in CI), the function runs at slow_cold and fast_hot, whose
+  row came last in the configuration and so started after 19.5 minutes, and signoff's
+  even split of the jobs among faults, which left the model fault 2 cores for its nine
+  model runs. The mismatch samples of the comparator now run its trip-point search
+  alone (77 s instead of about 2.5 minutes, the same offsets to 1e-6 mV), the function
+  extremes run in ``signoff/function_corners.toml`` side by side with the converter's
+  own configuration, every configuration takes ten jobs, the typical comparator rows of
+  the low-supply configuration are left to the converter's configuration, and a model
+  run for a mismatch sample reads its CDAC at ``reltol`` 1e-3 and skips the ECG record.
+  Looser tolerances for the whole-circuit runs were tried and dropped: ``reltol`` 2e-3
+  saved 19 % but flipped two decisions of the ramp, and ``vntol`` 1e-5 or ``abstol``
+  1e-10 saved nothing. The next clean-clone run (commit ce17f01) took 36 min 15 s. Its
+  faults took 2.9 minutes instead of 7.3, but its spec phase still took 31.5 minutes,
+  because ten jobs a configuration slowed every run as much as they added (a ramp took
+  15.3 minutes, the function run at tt 22.3). The miss stays open in ``signoff/pending``.
+  Each whole-circuit run spends most of its time evaluating about 500 PSP transistors,
+  so the next saving has to come from fewer or shorter runs, not from the simulator.
 
 Bootstrap switch
 ----------------

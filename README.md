@@ -37,14 +37,18 @@ hold phase, the CDAC drivers are inverters, and VREF comes from outside the macr
 
 ## Results
 
-The figures come from the `.ci/run` of commit cf1f149 on a clean clone, which ran `signoff
-run` on `signoff/clearshuffle.toml`, `signoff/cdac_side.toml` and
-`signoff/comparator_low_supply.toml`. Every bench that holds cdac_side (the whole-circuit
-benches, cdac, settling, droop and array) simulates its drawn layout, extracted with
-capacitance only, and is marked "extracted" below. The bootstrap and comparator benches
-simulate the xschem schematics. signoff labels every row "schematic" in its own tables,
-although the run folders' netlists hold the extracted array. Nothing here comes from the
-model, which is not built yet.
+The figures come from the `.ci/run` of commit ce17f01 on a clean clone, which ran `signoff
+run` on `signoff/clearshuffle.toml`, `signoff/cdac_side.toml`,
+`signoff/comparator_low_supply.toml` and `signoff/function_corners.toml`, and every one
+ended SIGNOFF PASS. Every bench that holds cdac_side (the whole-circuit benches, agreement,
+cdac, settling, droop and array) simulates its drawn layout, extracted with capacitance
+only, and is marked "extracted" below. The bootstrap and comparator benches simulate the
+xschem schematics. The model rows come from the real-number model with parameters from
+block runs on the extracted array at the same corner and sample, and their comparator
+noise is the estimate from .noise. signoff labels every row of a configuration of kind
+models "schematic" in its own tables, although the run folders' netlists hold the extracted
+array. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) has the same figures with
+every row's corner.
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -56,12 +60,23 @@ model, which is not built yet.
 | Analog power at 250 kS/s | ≤ 6 uW | 1.048 | tt | extracted | met |
 | Analog power at 2 kS/s | ≤ 150 nW | 10.68 | tt | extracted | met |
 | ECG code error | ≤ 2 LSB | 0.672 | tt | extracted | met |
-| Model, agreement, logic and flow rows | | not built | | | open |
+| Model SNDR near Nyquist at 250 kS/s, -1 dBFS, 3 samples a corner | ≥ 56 dB | 57.81 | fast_hot sample 1 | model | met |
+| Model sigma INL with shuffling, 1 % unit mismatch, 50 runs | ≤ 0.2 LSB | 0.146 / 0.118 / 0.143 | tt / slow_cold / fast_hot | model | met |
+| Sigma INL with shuffling over sigma INL without | ≤ 0.5 | 0.418 / 0.383 / 0.386 | tt / slow_cold / fast_hot | model | met |
+| Largest code difference, model against transistors, 16-point ramp | ≤ 1 LSB | 1 / 0 / 0 | tt / slow_cold / fast_hot | extracted and model | met |
+| Stretch: model SNDR at 2 kS/s and 70 C | ≥ 57 dB | 57.86 | fast_hot | model | met (gates nothing) |
+| Failed checks of the logic testbench | 0 | 0 | | RTL in the ideal model | met |
+| Unknown outputs after reset in Icarus | 0 | 0 | | RTL | met |
+| Violations after detailed routing | 0 | 0 | | routed netlist | met |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 9.64 and 0.106 | slow and fast | routed netlist | met |
 
-The function bench also runs at slow_cold and fast_hot, where it gives 0.763 and 0.691 LSB.
-The locked row judges it at typical only. The input full scale, from the ramp fit's gain on
-the extracted array, is 1.970, 1.972 and 1.967 Vpp differential at tt, slow_cold and
-fast_hot, against 2.0 Vpp with no top-plate parasitic.
+The function bench also runs at slow_cold and fast_hot, in `signoff/function_corners.toml`,
+where it gives 0.763 and 0.691 LSB with no wrong decision. The locked row judges its code
+error at typical only. The model's figures at tt are 58.31 to 58.90 dB over the three
+samples (58.46 dB without mismatch), its unshuffled sigma INL is 0.349 LSB, and the model
+and the transistors differ by one code in two of the sixteen frames at tt. The input full
+scale, from the ramp fit's gain on the extracted array, is 1.970, 1.972 and 1.967 Vpp
+differential at tt, slow_cold and fast_hot, against 2.0 Vpp with no top-plate parasitic.
 
 | Budget | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -97,10 +112,29 @@ again while a large input's lagging first-stage output rises after the decision,
 longer steps resolve or flip the latch the wrong way (`doc/design_notes.rst` has the runs).
 `signoff/pending` lists every open item with its figure.
 
+## Model
+
+`model/clearshuffle_sar_model.sv` is a real-number model of the macro for the chip's own
+simulations. It has the macro's pins, with the analog ones as `real`, and instantiates
+`rtl/clearshuffle_logic.sv` unchanged, so its PRBS, barrel shifter and frame timing are the
+RTL's. The analog core is replaced by its charge equations: the charge held on each top
+plate, every unit and LSB capacitance and the top-plate parasitic, the switch's pedestal,
+kT/C noise, the comparator's offset and noise at the decision's common mode, and the droop
+from the switch's off leakage. `model/README.md` lists its equations, plusargs and
+parameter file. With no parameter file the model is ideal.
+
+The `model` bench characterises the blocks at its own corner and sample through signoff's
+header and netlist (the extracted array, both switches open and the comparator in reset,
+the comparator's trip point and .noise estimate at 0.5, 0.25 and 0 V, the switch's leakage),
+then runs the model in Verilator. The `agreement` bench runs the 16-point ramp on
+transistors and in the model with the same PRBS seed and its own block runs, and compares
+the codes frame by frame. The model runs there with its noise off, because ngspice's
+devices are silent in a transient.
+
 ## Planted faults
 
 Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project,
-and the check named must then fail. Both were caught in the CI run above.
+and the check named must then fail. All four were caught in the CI run above.
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
@@ -135,8 +169,12 @@ make test
 `$HOME/.xschem`, builds the leaf netlists, the co-simulated logic and the drawn array,
 runs the function bench at the typical corner and prints each frame's code. `make test`
 runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by
-side, which is what CI does through `.ci/run`. `make crossed` runs the crossed corners
-outside CI, and `make layout-plot` redraws the layout picture.
+side, ten jobs each, which is what CI does through `.ci/run`. `make crossed` runs the
+crossed corners outside CI, and `make layout-plot` redraws the layout picture. `make model`
+builds the model's driver, `make lint` lints the RTL with Verilator's -Wall, and `make
+datasheet RUN_LABEL="..."` redraws the datasheet's plots and results table from the run
+folders of a whole sign-off run under `build/signoff/`. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Tools
 
@@ -160,24 +198,29 @@ outside CI, and `make layout-plot` redraws the layout picture.
 
 ## Run times
 
-Wall time of one run at one corner on one thread. In the `.ci/run` above, the three
-configurations ran side by side with up to eleven runs at a time on 8 cores, which nearly
-doubles a run's time. The ramp, function and power_ecg benches at tt were also timed alone,
-three at a time on the idle 8-core machine, from commit cf1f149:
+Wall time of one run at one corner on one thread. In the `.ci/run` above, the four
+configurations ran side by side with ten jobs each, up to about twenty runs at a time on 8
+cores, which slows a run two to three times. The ramp, function and power_ecg benches at tt
+were also timed alone, three at a time on the idle 8-core machine, from commit cf1f149:
 
 | Bench | Frames | In the CI run | Alone |
 |---|---|---|---|
-| function | 8 ramp, 16 sine | 9 min 8 s to 10 min 36 s | 8 min 9 s |
-| ramp | 16 | 10 min 23 s to 11 min 22 s | 5 min 27 s |
-| power_ppg | 6 | 2 min 27 s | |
-| power_ecg | 4 at 250 kS/s, 1 at 2 kS/s | 7 min 8 s | 5 min 37 s |
-| comparator | none (block bench) | 2 min 46 s to 4 min 24 s | |
-| cdac, bootstrap | none | 2 min 4 s to 2 min 15 s, 1 min 4 s to 1 min 9 s | |
-| settling, droop | none (no logic) | 43 s, 17 s | |
+| function | 8 ramp, 16 sine | 20 min 30 s to 22 min 18 s | 8 min 9 s |
+| ramp | 16 | 15 min 18 s to 16 min | 5 min 27 s |
+| agreement | 16 on transistors, then block runs and the model | 11 min 30 s to 13 min 24 s | |
+| power_ppg | 6 | 5 min 42 s | |
+| power_ecg | 4 at 250 kS/s, 1 at 2 kS/s | 14 min 54 s | 5 min 37 s |
+| model, with INL (no sample) | block runs, 2 records of 4,096 frames, 100 of 272,000 | 9 min 30 s to 9 min 48 s | 6 min 26 s, three runs beside it |
+| model, mismatch sample | block runs, 4,096 frames | 1 min 24 s to 1 min 42 s | 65 s, three runs beside it |
+| flow | | 10 min 18 s | 6 min 55 s |
+| comparator, comparator_offset | none (block bench) | 4 min 48 s to 5 min 54 s, 1 min 18 s | |
+| cdac, bootstrap | none | 3 min 6 s to 3 min 36 s, 1 min 42 s to 1 min 48 s | |
+| logic, logic_reset | none | 1 min, 2 s | |
 
 Every run is inside our limit of 15 minutes alone, and signoff allows a whole-circuit run
-20 minutes so that a loaded CI machine does not time it out. `.ci/run` on a clean clone
-took 23 min 26 s.
+30 minutes so that a loaded CI machine does not time it out. `.ci/run` on a clean clone
+took 36 min 15 s, over our aim of 30 minutes. `signoff/pending` keeps that as an open item,
+and `doc/design_notes.rst` has the runs behind it.
 
 ## Files
 
