@@ -40,7 +40,8 @@ Block diagram
        A cascode pull-down keeps every device within 1.5 V.
    * - cdac_side
      - 2
-     - One CDAC side of 512 unit capacitors Cu (about 3.9 fF, about 2.0 pF in all).
+     - One CDAC side of 512 unit capacitors Cu (4.01 fF on the extracted array at tt, from the
+       model bench of the run named below, about 2.05 pF in all).
        31 DEM units of 16 Cu serve D8 to D4, fixed groups serve D3 to D0, and a 1 Cu dummy
        stays at VSS. It is drawn in Magic as a common-centroid array with dummies and its
        35 bottom-plate drivers.
