@@ -91,7 +91,8 @@ Run time
   faults took 2.9 minutes instead of 7.3, but its spec phase still took 31.5 minutes,
   because ten jobs a configuration slowed every run as much as they added (a ramp took
   15.3 minutes, the function run at tt 22.3). A third run, of a19289f with the same
-  benches, took 34 min 25 s. The miss stays open in ``signoff/pending``.
+  benches, took 34 min 25 s, and a fourth, of 8af199e, 29 min 50 s with the same figures.
+  The time swings with the machine's load, so the item stays open in ``signoff/pending``.
   Each whole-circuit run spends most of its time evaluating about 500 PSP transistors,
   so the next saving has to come from fewer or shorter runs, not from the simulator.
 

@@ -219,10 +219,10 @@ were also timed alone, three at a time on the idle 8-core machine, from commit c
 
 Every run is inside our limit of 15 minutes alone, and signoff allows a whole-circuit run
 30 minutes so that a loaded CI machine does not time it out. `.ci/run` on a clean clone
-took 36 min 15 s at ce17f01 and 34 min 25 s at a19289f, which changed only documents and
-the datasheet script and gave the same figures. Both are over our aim of 30 minutes.
-`signoff/pending` keeps that as an open item, and `doc/design_notes.rst` has the runs behind
-it.
+took 36 min 15 s at ce17f01, 34 min 25 s at a19289f and 29 min 50 s at 8af199e. The later
+two commits changed only documents and the datasheet script, and every run gave the same
+figures. Only the last is inside our aim of 30 minutes, and with no margin, so
+`signoff/pending` keeps it as an open item. `doc/design_notes.rst` has the runs behind it.
 
 ## Files
 
