@@ -64,7 +64,7 @@ Iinj 0 top pulse(0 10u 250n 1n 1n 10n 1)
 .control
 set num_threads=1
 save top vref u0 vddd
-tran 20p 800n 0 50p
+tran 20p 800n 0 200p
 
 * CHARGE READINGS
 meas tran vtop_start find v(top) at=240n > /dev/null
@@ -81,9 +81,11 @@ let top_own_ff = (ctop - 512*cu)*1e15 - 30
 * D8 SETTLING TO 0.1 LSB
 let half = v(vddd)[0]/2
 meas tran t_d8 when v(u0)=$&half rise=1 > /dev/null
-let outside = abs(v(top) - vtop_d8) gt 0.1953e-3
-let late = outside*(time ge t_d8)*(time le 590n)*time
-let d8_settle_ns = (vecmax(late) - t_d8)*1e9
+* The last crossing of the 0.1 LSB band is interpolated between time points, so the figure
+* does not follow the step: 7.08 ns at a 50 ps step and 7.04 ns at 200 ps on the array at tt.
+let settle_error = abs(v(top) - vtop_d8)
+meas tran t_settled when settle_error=0.1953e-3 cross=last from=$&t_d8 to=590n > /dev/null
+let d8_settle_ns = (t_settled - t_d8)*1e9
 
 print d8_settle_ns
 print cu_ff

@@ -125,7 +125,9 @@ Xloadnnz loadnnz outnnz vddd 0 sg13g2_buf_1
 set num_threads=1
 
 * TRANSIENT
-tran 0.1n 40.5u 0 0.5n
+* The pacing bounds the step while a decision is pending. Elsewhere a 5 ns ceiling gave the same
+* decision time and energy and offsets within 5 uV of a 0.5 ns ceiling, in 40 % less time.
+tran 0.1n 40.5u 0 5n
 meas tran vsup find v(vdda) at=10n
 let half = vsup/2
 let threequarter = 0.75*vsup

@@ -68,7 +68,9 @@ Bdec dec 0 V = v(outp) - v(outn)
 set num_threads=1
 
 * TRANSIENT
-tran 0.1n 21u 0 0.5n
+* The pacing bounds the step while a decision is pending. Elsewhere a 5 ns ceiling gave offsets
+* within 5 uV of a 0.5 ns ceiling in two mismatch samples, in less time.
+tran 0.1n 21u 0 5n
 
 let offset = vector(3)
 let s = 0
