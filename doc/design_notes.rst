@@ -123,6 +123,29 @@ Run time
   30 % slower on the same machine, and the function run at tt took 27.4 of signoff's 30
   minutes for it. The whole-circuit benches now have 45 minutes, and the item stays open
   in ``signoff/pending``.
+- **Shorter block benches left CI at 38 minutes.** A clean-clone run of 70a98d3 took
+  38 min 54 s and 272 CPU minutes, and its per-run times show where the time goes: the
+  eight ramps take 15 minutes each at about twelve runs at a time, the function runs 21,
+  the agreement and model runs with INL 13 to 14 each after them, and the faults 3.9 at
+  the end. Summed over runs and divided by the twelve that the machine serves at once,
+  that work comes to 36 minutes, and the 16 whole-circuit runs and the three model runs
+  with INL make 70 % of it. The comparator decks stepped at most 0.5 ns through 40 us
+  of mostly idle clock, although their pacing source already bounds the step while a
+  decision is pending, and the array and cdac decks stepped at most 50 ps because D8
+  settling was read at the last time point outside the band. The comparator decks now
+  step up to 5 ns (the same decision time, energy and noise, and offsets within 5 uV, in
+  40 % less time), and the array and cdac decks interpolate the band crossing at a
+  200 ps ceiling (7.04 ns against 7.08 ns at 50 ps, in a third of the time). The model's
+  comparator deck at a 5 ns ceiling stopped mismatch sample 3 at tt with "timestep too
+  small" at its clock buffer, so it keeps 1 ns. The next clean-clone run (2fe349d, with
+  that failure) took 38 min 6 s and 267 CPU minutes, 2 % less. Tried and dropped: the
+  KLU solver (a ramp took 34 % longer), ``xtrtol`` 14 (a quarter fewer iterations, but
+  the held top-plate differences at the decisions moved by 4 mV and two decisions
+  flipped), and a cached array total in the model (more instructions under Verilator's
+  scheduling, not fewer). The whole-circuit and INL runs alone come to about 25 minutes
+  of that work, so every other bench, the block runs of 25 model characterisations, the
+  build and the faults would have to fit in the other 5. The item stays open in
+  ``signoff/pending`` with its best time.
 
 Bootstrap switch
 ----------------

@@ -56,9 +56,8 @@ Blcm lcm 0 V = min(v(xcmp.op), v(xcmp.on))
 .control
 set num_threads=1
 save acc ck lcm vdda
-* The pacing bounds the step while a decision is pending. Elsewhere a 5 ns ceiling gave the same
-* integration times and trip points within 4 uV of a 1 ns ceiling, in 42 % less time.
-tran 0.1n 10.5u 0 5n
+* A 5 ns ceiling stopped mismatch sample 3 at tt with "timestep too small" at the clock buffer.
+tran 0.1n 10.5u 0 1n
 
 * TRIP POINTS AND INTEGRATION TIMES
 * Each segment's trip point is read after its last step, and its integration time in its

@@ -316,10 +316,12 @@ beside the configurations, gave the same figures in 48 min 47 s and 329 CPU minu
 run in it was about 30 % slower than in the first (the ramps 16.7 to 19.1 minutes, the
 function run at tt 27.4), so the machine's throughput swung that much between two runs an
 hour apart. A third, of 7405d82, which gives the whole-circuit benches 45 minutes, gave the
-same figures in 47 min 3 s and 318 CPU minutes. The earlier clean-clone runs, with fewer
-benches, took 29 min 50 s to
-40 min 48 s. The three new runs are above our aim of 30 minutes, so `signoff/pending` keeps it
-as an open item.
+same figures in 47 min 3 s and 318 CPU minutes. A fourth, of 70a98d3 on a quieter machine,
+took 38 min 54 s and 272 CPU minutes, and a fifth, of 2fe349d with shorter comparator, array
+and cdac decks, 38 min 6 s and 267 CPU minutes (one model characterisation in it stopped on a
+step ceiling that the next commit takes back). The earlier clean-clone runs, with fewer
+benches, took 29 min 50 s to 40 min 48 s. Every run since the logic's power and the model at
+speed came in is above our aim of 30 minutes, so `signoff/pending` keeps it as an open item.
 `doc/design_notes.rst` has what was tried.
 
 ## Files
