@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/clearshuffle.toml
 
-LEAF_CELLS := bootstrap_switch cdac_driver strongarm_comparator
+LEAF_CELLS := bootstrap_switch cdac_driver two_stage_comparator
 NETLISTS   := $(LEAF_CELLS:%=build/xschem/%.spice)
 RTL        := rtl/clearshuffle_logic.sv rtl/prbs15.sv rtl/barrel_shifter.sv rtl/clock_gate.sv
 COSIM      := build/cosim/clearshuffle_cosim.so

@@ -1,4 +1,4 @@
-strongarm_comparator: offset, decision time, energy, noise estimate and SAR sequence
+two_stage_comparator: offset, decision time, energy, noise estimate and SAR sequence
 
 .param tck=250n tseg=7u step0=12m ratio=0.7 cacc=1n
 
@@ -99,7 +99,7 @@ Cpace pace 0 1p
 Rpace pace 0 1k
 
 * DUT
-Xcmp inp inn ck outp outn vdda 0 strongarm_comparator
+Xcmp inp inn ck outp outn vdda 0 two_stage_comparator
 Xloadp loadp outp vddd 0 sg13g2_buf_1
 Xloadn loadn outn vddd 0 sg13g2_buf_1
 Blcm lcm 0 V = min(v(xcmp.op), v(xcmp.on))
@@ -115,7 +115,7 @@ Vnzs vnzs 0 {vdd}
 Vnzck cknz 0 {vdd/2}
 Vnzcm nzcm 0 dc 0.5
 Vnzp inpnz nzcm dc 0 ac 1
-Xnz inpnz nzcm cknz outpnz outnnz vnzs 0 strongarm_comparator
+Xnz inpnz nzcm cknz outpnz outnnz vnzs 0 two_stage_comparator
 Xloadpnz loadpnz outpnz vddd 0 sg13g2_buf_1
 Xloadnnz loadnnz outnnz vddd 0 sg13g2_buf_1
 

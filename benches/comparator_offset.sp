@@ -1,4 +1,4 @@
-strongarm_comparator: offset at three common modes, for the mismatch samples
+two_stage_comparator: offset at three common modes, for the mismatch samples
 
 .param tck=250n tseg=7u step0=12m ratio=0.7 cacc=1n
 
@@ -56,7 +56,7 @@ Cpace pace 0 1p
 Rpace pace 0 1k
 
 * DUT
-Xcmp inp inn ck outp outn vdda 0 strongarm_comparator
+Xcmp inp inn ck outp outn vdda 0 two_stage_comparator
 Xloadp loadp outp vddd 0 sg13g2_buf_1
 Xloadn loadn outn vddd 0 sg13g2_buf_1
 Blcm lcm 0 V = min(v(xcmp.op), v(xcmp.on))

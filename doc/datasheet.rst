@@ -18,7 +18,7 @@ Block diagram
 ::
 
     VINP ──► bootstrap_switch ──► top_p ──► cdac_side P ──┐
-                                                          ├──► strongarm_comparator ──┐
+                                                          ├──► two_stage_comparator ──┐
     VINN ──► bootstrap_switch ──► top_n ──► cdac_side N ──┘                           │
                                                  ▲                                    │ decision
                                                  │ bottom-plate controls              ▼
@@ -48,10 +48,12 @@ Block diagram
    * - cdac_driver
      - 70
      - Minimum-size bottom-plate inverter between VREF and VSS.
-   * - strongarm_comparator
+   * - two_stage_comparator
      - 1
      - PMOS-input dynamic comparator with an integrating first stage, a latch and an SR latch
-       that holds the decision for the logic.
+       that holds the decision for the logic. It departs from the single StrongARM that the
+       specification names, because a single PMOS StrongARM decided wrongly below about
+       0.13 V of top-plate common mode.
    * - clearshuffle_logic
      - 1
      - SystemVerilog sequencer, SAR register, PRBS, barrel shifter and mode logic. Each

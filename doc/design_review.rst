@@ -204,7 +204,8 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
        departure from the specification's single StrongARM is not stated.
      - low
      - Renamed, and the departure stated.
-     - Open. It is built with the drawing of the comparator and the switches.
+     - The cell is two_stage_comparator in every file, and the README's block table and the
+       datasheet's block list state the departure, with its reason in the design notes.
    * - R23
      - Several figures that rows judge are computed in ngspice control code with no test
        (the offset search, the noise integration, the x512 scaling of settling and droop,

@@ -1,4 +1,4 @@
-strongarm_comparator for the model: trip point and integration time at 0.5, 0.25 and 0 V common mode
+two_stage_comparator for the model: trip point and integration time at 0.5, 0.25 and 0 V common mode
 .include "@HEADER@"
 .include "@NETLIST@"
 
@@ -46,7 +46,7 @@ Cpace pace 0 1p
 Rpace pace 0 1k
 
 * DUT
-Xcmp inp inn ck outp outn vdda 0 strongarm_comparator
+Xcmp inp inn ck outp outn vdda 0 two_stage_comparator
 Xloadp loadp outp vddd 0 sg13g2_buf_1
 Xloadn loadn outn vddd 0 sg13g2_buf_1
 Blcm lcm 0 V = min(v(xcmp.op), v(xcmp.on))

@@ -1,4 +1,4 @@
-strongarm_comparator for the model: input noise density at 0.5, 0.25 and 0 V common mode
+two_stage_comparator for the model: input noise density at 0.5, 0.25 and 0 V common mode
 .include "@HEADER@"
 .include "@NETLIST@"
 
@@ -14,7 +14,7 @@ Vddd vddd 0 {vdd}
 Vnzck cknz 0 {vdd/2}
 Vnzcm nzcm 0 dc 0.5
 Vnzp inpnz nzcm dc 0 ac 1
-Xnz inpnz nzcm cknz outpnz outnnz vdda 0 strongarm_comparator
+Xnz inpnz nzcm cknz outpnz outnnz vdda 0 two_stage_comparator
 Xloadpnz loadpnz outpnz vddd 0 sg13g2_buf_1
 Xloadnnz loadnnz outnnz vddd 0 sg13g2_buf_1
 

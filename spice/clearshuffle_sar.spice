@@ -24,7 +24,7 @@ xside_n top_n
 
 * COMPARATOR
 xbuf_comp_clk comp_clk_b COMP_CLK VDDD VSS sg13g2_buf_1
-xcomparator top_p top_n comp_clk_b decision_p decision_n VDDA VSS strongarm_comparator
+xcomparator top_p top_n comp_clk_b decision_p decision_n VDDA VSS two_stage_comparator
 xbuf_decision_p COMP_P decision_p VDDD VSS sg13g2_buf_1
 xbuf_decision_n COMP_N decision_n VDDD VSS sg13g2_buf_1
 

@@ -11,7 +11,7 @@ SAR ADC with a reference ADC, section 5.3).
 
 ```
             VINP ──[bootstrap_switch]──┬── top_p ──┐
-                                       │           ├──[strongarm_comparator]──► decision
+                                       │           ├──[two_stage_comparator]──► decision
             VINN ──[bootstrap_switch]──┼── top_n ──┘              │
                                        │                          ▼
               cdac_side (P) ◄──────────┤                   clearshuffle_logic
@@ -27,8 +27,13 @@ SAR ADC with a reference ADC, section 5.3).
 |---|---|
 | bootstrap_switch | NMOS sampling switch whose gate a boot capacitor lifts by VDDA above the input during track |
 | cdac_side | 31 DEM units of four 4 Cu cells, D3 to D0 and a 1 Cu dummy, 512 Cu in all, with a cdac_driver inverter between VREF and VSS for each of the 35 groups |
-| strongarm_comparator | a dynamic integrating preamplifier driving a StrongARM latch, followed by an SR latch |
+| two_stage_comparator | a dynamic integrating preamplifier driving a StrongARM latch, followed by an SR latch |
 | clearshuffle_logic | sequencer, SAR register, 15-bit PRBS and barrel shifter, each register group clocked through a kit clock gate only when it loads, co-simulated from SystemVerilog |
+
+The specification asks for a StrongARM comparator. The comparator is a two-stage dynamic
+design instead, an integrating PMOS first stage driving a StrongARM latch, because a single
+PMOS StrongARM decided wrongly once the top-plate common mode fell below about 0.13 V
+(doc/design_notes.rst, Comparator).
 
 The macro holds no feedback amplifier and no self-biased block, so no stability or
 start-up row applies. The comparator's two stages are clocked and draw current only
@@ -328,7 +333,7 @@ speed came in is above our aim of 30 minutes, so `signoff/pending` keeps it as a
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols: bootstrap_switch, cdac_driver, strongarm_comparator |
+| `xschem/` | leaf schematics and symbols: bootstrap_switch, cdac_driver, two_stage_comparator |
 | `spice/` | cdac_side, the analog core with its interface cells, and the macro with the co-simulated logic |
 | `layout/` | the Magic script that draws cdac_side, and the script of its picture |
 | `rtl/` | the conversion logic and its co-simulation shell |
