@@ -53,7 +53,7 @@ function: setup $(NETLISTS) $(COSIM) $(LAYOUT)
 # build/test/, and every one must pass or end open. Each configuration takes ten jobs, because
 # the machine gains throughput up to about twelve simulations at once, and signoff shares a
 # run's jobs evenly among its faults.
-test: setup $(NETLISTS) $(COSIM) $(LAYOUT) $(MODEL_BIN)
+test: setup $(NETLISTS) $(DEVICES) $(COSIM) $(LAYOUT) $(DRAWN) $(MODEL_BIN)
 	@rm -rf build/test && mkdir -p build/test
 	@{ python3 -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.status; } & \
 	for config in $(CONFIGS); do \
@@ -92,3 +92,26 @@ $(LAYOUT): layout/cdac_side.tcl
 
 layout-plot: $(LAYOUT)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/cdac_side_layout.png
+
+# COMPARATOR AND SWITCH LAYOUTS
+# Until a drawn block replaces its schematic in the converter's benches, its schematic keeps
+# the estimated wire capacitors (instances named CW*). LVS matches the layout against the
+# devices alone, in a copy without them.
+DRAWN := build/layout/two_stage_comparator.gds build/layout/bootstrap_switch.gds
+DEVICES := build/xschem/two_stage_comparator_devices.spice build/xschem/bootstrap_switch_devices.spice
+
+build/xschem/%_devices.spice: build/xschem/%.spice
+	grep -v -i '^cw' $< > $@
+
+.PHONY: comparator-layout switch-layout
+comparator-layout: build/layout/two_stage_comparator.gds
+switch-layout: build/layout/bootstrap_switch.gds
+
+$(DRAWN): build/layout/%.gds: layout/%.tcl
+	@rm -f $@ && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@grep -q '^$* written' build/layout/$*.log && test -f $@ \
+	  || { cat build/layout/$*.log; rm -f $@; exit 1; }
+
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@

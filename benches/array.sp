@@ -63,13 +63,14 @@ Iinj 0 top pulse(0 10u 250n 1n 1n 10n 1)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save top vref u0 vddd
 tran 20p 800n 0 200p
 
 * CHARGE READINGS
 meas tran vtop_start find v(top) at=240n > /dev/null
 meas tran vtop_charged find v(top) at=390n > /dev/null
-meas tran vtop_d8 find v(top) at=590n > /dev/null
 meas tran vtop_all find v(top) at=790n > /dev/null
 meas tran vref_idle find v(vref) at=390n > /dev/null
 let ctop = 110e-15/(vtop_charged - vtop_start)
@@ -78,16 +79,9 @@ let cu_ff = cu*1e15
 let array_pf = 512*cu*1e12
 let top_own_ff = (ctop - 512*cu)*1e15 - 30
 
-* D8 SETTLING TO 0.1 LSB
-let half = v(vddd)[0]/2
-meas tran t_d8 when v(u0)=$&half rise=1 > /dev/null
-* The last crossing of the 0.1 LSB band is interpolated between time points, so the figure
-* does not follow the step: 7.08 ns at a 50 ps step and 7.04 ns at 200 ps on the array at tt.
-let settle_error = abs(v(top) - vtop_d8)
-meas tran t_settled when settle_error=0.1953e-3 cross=last from=$&t_d8 to=590n > /dev/null
-let d8_settle_ns = (t_settled - t_d8)*1e9
+* D8 SETTLING
+wrdata d8.txt v(top) v(u0)
 
-print d8_settle_ns
 print cu_ff
 print array_pf
 print top_own_ff

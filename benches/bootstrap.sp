@@ -81,8 +81,8 @@ let leak2 = abs(q2[n2] - q2[n1]) / (time[n2] - time[n1])
 let leak = 0.5 * (leak1 + leak2 + abs(leak1 - leak2))
 
 * TERMINAL STRESS
-* Every node pair spanned by a device of xdut, over the whole run. ngspice has no elementwise
-* max, so max(a, b) is written as (a + b + |a - b|) / 2.
+* Every node pair spanned by a device of xdut, the isolated wells included, over the whole
+* run. ngspice has no elementwise max, so max(a, b) is written as (a + b + |a - b|) / 2.
 let vpair = abs(v(xdut.boot_bottom)-v(xdut.boot_top))
 let d = abs(v(xdut.boot_bottom)-v(xdut.gate))
 let vpair = 0.5*(vpair + d + abs(vpair - d))
@@ -99,6 +99,10 @@ let vpair = 0.5*(vpair + d + abs(vpair - d))
 let d = abs(v(xdut.boot_bottom)-v(vout))
 let vpair = 0.5*(vpair + d + abs(vpair - d))
 let d = abs(v(xdut.boot_bottom))
+let vpair = 0.5*(vpair + d + abs(vpair - d))
+let d = abs(v(xdut.boot_bottom)-v(vdda))
+let vpair = 0.5*(vpair + d + abs(vpair - d))
+let d = abs(v(vdda))
 let vpair = 0.5*(vpair + d + abs(vpair - d))
 let d = abs(v(xdut.boot_top)-v(xdut.gate))
 let vpair = 0.5*(vpair + d + abs(vpair - d))

@@ -29,16 +29,10 @@ xcore vinp vinn vref vdda vddd 0 track_b 0
 + vddd vddd vddd vddd vddd vddd vddd vddd decision_p decision_n clearshuffle_sar
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(xcore.top_p) v(xcore.top_n)
 tran 1n 31u 0 20n
-let held = v(xcore.top_p) - v(xcore.top_n)
-meas tran reference_negative find held at=12.1u
-meas tran step_positive find held at=15.1u
-meas tran reference_positive find held at=27.1u
-meas tran step_negative find held at=30.1u
-let error_positive = abs(step_positive - reference_positive) * 512
-let error_negative = abs(step_negative - reference_negative) * 512
-let settling_error_lsb = max(error_positive, error_negative)
-print error_positive error_negative settling_error_lsb
+wrdata settling.txt v(xcore.top_p) v(xcore.top_n)
 .endc
 .end

@@ -224,6 +224,10 @@ benches stay within ±0.85 V differential, and larger inputs have not been simul
      - 4 MHz
    * - Input common mode
      - 0.5 V
+   * - Input pin voltage, VINP and VINN
+     - VSS to VDDA - 0.08 V. The sampling devices sit in an isolated p-well that follows the
+       input while tracking, and an input above VDDA forward-biases that well against its
+       NWell ring on VDDA.
    * - Source impedance
      - 1 kOhm per side, as in every bench
 

@@ -320,6 +320,27 @@ Comparator
   VDDA/2 did, so the estimate rose at every corner: 439.6 uV at fast_hot (429.7 uV
   before), 440.0 uV at fast_hot_low and 359.6 uV at fs_cold_low.
 
+- **Counted with its second stage, the comparator's noise misses its row.** The second
+  stage's .noise estimate, 60 to 68 nV/sqrt(Hz) referred to fp/fn over a 0.46 to 1.16 ns
+  window, was referred to the input through the first stage's gain at the instant the
+  latch's inputs reach their threshold, read in the transient. That gain is only 2.7 to
+  7.9, so the total reads 634.5 uV at tt, 489.5 uV at slow_cold and 892.5 uV at fast_hot
+  against 450 uV, and the model with that total gives 56.95 dB at tt. The comparator must
+  be resized before the measurement lands, so it is kept off the main line for now.
+- **Clocked as in a conversion, the comparator makes the hold droop miss at fast_hot.**
+  The droop bench held the comparator in reset. With ten decisions in each ECG frame the
+  droop reads 0.579 LSB against 0.5 (0.378 LSB before). Once the latch decides, the tail
+  holds the first stage's drains at VDDA for the rest of the 125 ns high phase, and the
+  input PMOS whose gate sits near 0 V conducts 0.70 nA of gate current at 1.32 V and 70 C
+  (0.33 nA in the plan), so the plate rises 0.083 mV a decision. A diagnostic run with a
+  10 ns high phase gave 0.395 LSB. Turning the tail off once the SR latch has decided, or
+  a shorter comparator clock from the logic, would mend it.
+- **ngspice dropped vectors between analyses.** Vectors made with ``let`` after a
+  transient vanish once an ``op`` opens its own plot, a ``save`` before a transient holds
+  for every later analysis, and plot numbers run across analysis types. The repaired
+  comparator decks keep loop counters in ``set`` variables, run the transient last and
+  read the second spectrum with ``setplot previous``.
+
 Layout
 ------
 
@@ -341,6 +362,41 @@ Layout
   the straps but do not prove them the cause.
 - **A TopMetal2 bus over the dummy ring added 5.6 fF to VSS.** The two spines now leave
   the array by a single exit.
+- **The first comparator routing gave 10 to 20 mV of offset.** Every net had its own
+  channel track in a fixed order, so fp ran beside the full-swing rst line and fn did not
+  (3.3 fF against 0.1 fF, and 2.3 against 1.0 fF to the tail node). The two nets of each
+  mirrored pair now share one track where they do not overlap, pairs that cross the axis
+  take two tracks between supply shields, and the clock and tail nets run beside a
+  supply. The offset on the extraction is now about -1 mV at every corner.
+- **The first drawn comparator takes 0.57 pJ a decision.** Its extraction holds 253 fF of
+  wiring against the 6 fF that the schematic estimates, because the Metal4 columns sit at
+  the cell's edges and every channel runs the full width. On the decision bench of its
+  own configuration it takes 8.6 ns and 0.57 pJ at tt, against 3.0 ns and 0.21 pJ on the
+  schematic, so it would miss the converter's 0.3 pJ row. It stays in its own
+  configuration until the columns sit beside their devices, and the converter's benches
+  keep the schematic with its wire estimates. LVS matches the layout against a copy of the
+  schematic without those estimates, because signoff refuses ideal elements.
+- **The kit's isolbox has its isolated p-well first.** In diodes.lib the isolbox's
+  terminals are the isolated p-well (isosub), the NWell ring and the substrate (bn), in
+  that order. The switch's schematic ties them to boot_bottom or casc, VDDA and VSS.
+- **The kit's Magic isolbox broke the rules and went unseen by its LVS deck.** Its nBuLay
+  overlap was 0.365 um against the 0.62 um of nmosi.d, so the ring is widened inward to
+  0.65 um, and it draws neither the diode recognition layer nor the isolbox text that the
+  kit's LVS deck looks for, so the script writes both into a small cell and reads it back.
+  Active inside an isolated well must lie 1.24 um within nBuLay (nmosi.b), which set the
+  two wells' sizes.
+- **The kit's MOS generator put gate contacts too close to the source and drain pads in the
+  switch as well** (M2.b on every device, M1.b, V1.b and M1.d on the narrow ones). The
+  switch's devices are generated without gate contacts and get their own 0.45 um above the
+  diffusion.
+- **An NWell 2.99 um or taller makes the kit's DRC deck derive nBuLay** and report NBL.b
+  slivers. The switch's plain NWells are 2.75 um tall.
+- **Magic's findlabel does nothing without a window**, so the first wiring of the switch
+  missed every terminal. The script reads labels and pads from the saved cells instead.
+- **The first drawn switch read 2.53 kOhm at slow_cold.** Its gate net carried 34 fF of
+  wiring against the 3 fF estimate. With the boot capacitor's PMOS beside the isolated
+  wells and the gate bridges short, the gate net holds 11.3 fF and the row reads
+  1.86 kOhm, 7 % inside its 2 kOhm.
 
 Logic
 -----

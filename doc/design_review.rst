@@ -102,9 +102,10 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
        takes the largest of five samples instead of 3 sigma.
      - medium
      - Signed offsets with the sigma statistic, and the shift judged at 3 sigma.
-     - Open. It is built with the repair of the analog core that comes before the
-       comparator is drawn. Until then ``comparator_offset`` and
-       ``comparator_offset_shift`` judge magnitudes.
+     - Open. Signed offsets with a tested post script give a sigma of 2.72 mV at 0 V and a
+       shift of -1.24 to +1.87 mV at 3 sigma on the five samples, both met, and land
+       with R13 and R15 (``offset_signed`` in ``signoff/pending``). Until then
+       ``comparator_offset`` and ``comparator_offset_shift`` judge magnitudes.
    * - R10
      - power_ecg fitted offset and gain through four PPG frames and the ECG frame together.
        The ECG frame's leverage is 0.31, so an error of 2.9 LSB in it alone would pass the
@@ -120,7 +121,11 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - high
      - Two isolbox instances in the schematic, and the input range stated as at most VDDA -
        0.08 V.
-     - Open. It is built with the drawing of the comparator and the switches.
+     - Both isolboxes are in ``xschem/bootstrap_switch.sch`` as drawn (11.8 by 6 um and
+       4.76 by 6 um), the switch rows hold on them at every corner (bootstrap bench), and the
+       datasheet's operating conditions state the input range. The drawn switch's LVS in
+       ``signoff/bootstrap_switch.toml`` stays open in ``signoff/pending``, because signoff
+       reads no isolbox in a schematic.
    * - R12
      - With VDDA at 1.32 V and the interface cells on a 1.08 V VDDD the comparator takes
        0.355 pJ a decision and 0.62 uA after deciding.
@@ -135,20 +140,28 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - medium
      - The second stage's noise is referred through the first stage's gain at the decision
        and added.
-     - Open. It is built with the drawing of the comparator and the switches.
+     - Open. Measured with both stages the noise reads 634.5 uV at tt, 489.5 uV at
+       slow_cold and 892.5 uV at fast_hot against 450 uV, because the first stage's gain at
+       the decision is only 2.7 to 7.9. The comparator is resized before the measurement
+       lands (``comparator_noise_two_stages`` in ``signoff/pending``).
    * - R14
      - No wire load sits on any net between blocks, and nothing bounds the difference of
        the two top plates, 5 fF of which moves the mid-scale transition by 0.62 LSB.
      - medium
      - Estimated wire loads on every net between blocks, and a 0.8 fF budget on the
        difference.
-     - Open. It is built with the drawing of the comparator and the switches.
+     - ``spice/clearshuffle_sar.spice`` carries a wire load with its reason on every net
+       between blocks, and the own row top_plate_difference holds the model bench's
+       difference of the two top-plate capacitances at 0.8 fF at every corner.
    * - R15
      - The droop bench holds the comparator in reset, so the input pair's gate current of
        0.33 nA in each decision is left out.
      - low
      - The droop bench clocks the comparator as a conversion does.
-     - Open. It is built with the drawing of the comparator and the switches.
+     - Open. Clocked as in a conversion, the droop reads 0.579 LSB at fast_hot against
+       0.5, from the input pair's gate current over the whole clock-high phase. The
+       comparator's tail must turn off once it has decided before the bench lands
+       (``droop_clocked_comparator`` in ``signoff/pending``).
    * - R16
      - The model was compared with the transistors on held levels only, so the track
        bandwidth and the sampling instant's delay after TRACK_B never showed. The model
@@ -212,7 +225,9 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
        D8 settling).
      - low
      - They move into tested post scripts, or their decks get known-answer cases.
-     - Open. It is built with the drawing of the comparator and the switches.
+     - Partly built. Settling and D8 settling are read by tested post scripts
+       (``benches/settling.py``, ``benches/d8.py``), and the D8 band crossing is
+       interpolated. The offset search and the noise integration move with R9 and R13.
    * - R24
      - The comparator's sequence rows connect the plates through behavioural conductances,
        so the bench's source is not the real switch and array.

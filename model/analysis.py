@@ -327,6 +327,22 @@ def full_scale_vpp(cdac, side="p"):
     return 2 * cdac["vref"] * array / cdac[side]["total"] / sampling_gain(cdac, side)
 
 
+def array_figures(cdac):
+    """Top-plate capacitance of each side and their difference, the spread of the 31 units,
+    and the largest error of D3 to D0 against their shares of a unit, in fF and percent."""
+    figures = {}
+    for side in ("p", "n"):
+        caps = cdac[side]["caps"]
+        units = caps[:31]
+        unit = units.mean()
+        shares = np.array([8, 4, 2, 1]) / CELLS_PER_UNIT
+        figures[f"top_plate_{side}_ff"] = cdac[side]["total"] * 1e15
+        figures[f"unit_spread_{side}_percent"] = float(np.ptp(units) / unit) * 100
+        figures[f"share_error_{side}_percent"] = float(np.max(np.abs(caps[31:] / (unit * shares) - 1))) * 100
+    figures["top_plate_difference_ff"] = abs(figures["top_plate_p_ff"] - figures["top_plate_n_ff"])
+    return figures
+
+
 def tone_amplitude(full_scale, dbfs):
     """Peak differential amplitude in V of a tone at dbfs of a full scale given in Vpp."""
     if not full_scale > 0 or dbfs > 0:
@@ -482,6 +498,7 @@ def command_parameters(arguments):
         figures[f"cu_{side}_ff"] = cdac[side]["dummy"] * 1e15
         figures[f"sampling_gain_{side}"] = sampling_gain(cdac, side)
     figures["full_scale_vpp"] = full_scale_vpp(cdac)
+    figures.update(array_figures(cdac))
     for side in ("p", "n"):
         figures[f"sampling_delay_{side}_ns"] = float(np.mean(sampling[side]["aperture"])) * 1e9
     figures["sampling_delay_spread_ns"] = float(np.ptp(np.concatenate(

@@ -201,6 +201,33 @@ def test_cdac_readings_give_the_capacitances_and_the_differential_parasitic(tmp_
         2 * (caps_p.sum() + 4.0e-15) / (ground + 2 * coupling) / 0.999, rel=1e-6)
 
 
+def array_case(caps_p, caps_n, total_p, total_n):
+    return {"p": {"caps": caps_p, "total": total_p}, "n": {"caps": caps_n, "total": total_n}}
+
+
+def test_array_figures_give_the_unit_spread_and_the_shares():
+    cells = np.array([16] * 31 + [8, 4, 2, 1], dtype=float)
+    caps_p = cells * 4.0e-15
+    caps_p[7] *= 1.01                       # one unit 1 % high
+    caps_n = cells * 4.0e-15
+    caps_n[34] *= 1.05                      # D0 5 % high
+    figures = analysis.array_figures(array_case(caps_p, caps_n, 2.1e-12, 2.1e-12))
+    assert figures["unit_spread_p_percent"] == pytest.approx(1.0, rel=0.01)
+    assert figures["unit_spread_n_percent"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["share_error_n_percent"] == pytest.approx(5.0, rel=1e-6)
+    # the high unit lifts the mean, so every fixed group reads low by its share
+    assert figures["share_error_p_percent"] == pytest.approx(100 * (1 - 1 / (1 + 0.01 / 31)), rel=1e-3)
+    assert figures["top_plate_difference_ff"] == 0
+
+
+def test_array_figures_take_the_plate_difference_in_either_order():
+    caps = np.array([16] * 31 + [8, 4, 2, 1], dtype=float) * 4.0e-15
+    for total_p, total_n in ((2.1000e-12, 2.1006e-12), (2.1006e-12, 2.1000e-12)):
+        figures = analysis.array_figures(array_case(caps, caps, total_p, total_n))
+        assert figures["top_plate_difference_ff"] == pytest.approx(0.6, rel=1e-6)
+        assert figures["top_plate_p_ff"] == pytest.approx(total_p * 1e15)
+
+
 def test_cdac_readings_refuse_a_failed_run_or_a_short_log(tmp_path):
     caps = np.array([16] * 31 + [8, 4, 2, 1]) * 4.0e-15
     path = tmp_path / "cdac.log"

@@ -35,6 +35,12 @@ design instead, an integrating PMOS first stage driving a StrongARM latch, becau
 PMOS StrongARM decided wrongly once the top-plate common mode fell below about 0.13 V
 (doc/design_notes.rst, Comparator).
 
+Until the core is drawn, every net between blocks in `spice/clearshuffle_sar.spice` carries
+an estimated wire load: 4 fF on each top plate, 2 to 3 fF on the switch and comparator
+controls and the decisions, and 2 fF on each of the 70 bottom-plate controls. The own row
+top_plate_difference holds the difference of the two top-plate capacitances, from the model
+bench's block runs, at 0.8 fF, which moves the mid-scale transition by 0.1 LSB.
+
 The macro holds no feedback amplifier and no self-biased block, so no stability or
 start-up row applies. The comparator's two stages are clocked and draw current only
 while they evaluate, the bootstrap switch charges its boot capacitor from VDDA in every
@@ -227,7 +233,7 @@ DONE in each mode (20 in both), which own rows hold.
 ## Planted faults
 
 Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project,
-and the check named must then fail. All four were caught in the CI run above.
+and the check named must then fail. The first four were caught in the CI run above.
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
@@ -235,6 +241,8 @@ and the check named must then fail. All four were caught in the CI run above.
 | fault_layout | `signoff/cdac_side.toml` | D0's bottom plate given D1's track in the array, which shorts the two | LVS |
 | fault_circuit_model | `signoff/clearshuffle.toml` | the fourth capacitor of DEM unit 30 left out of the drawn array, so the unit holds 12 Cu | model_sndr |
 | fault_logic | `signoff/clearshuffle.toml` | the barrel shifter rotating the units the wrong way | logic_bench |
+| fault_input_swapped | `signoff/comparator.toml` | the second-row input fingers of the drawn comparator gated by the other input | LVS |
+| fault_well_open | `signoff/bootstrap_switch.toml` | the sampling devices' bulk cut from their isolated p-well in the drawn switch | LVS, open while signoff's LVS reads no isolbox |
 
 ## Layout
 
@@ -250,6 +258,34 @@ bottom-plate wires. The cell is 97.2 by 75.0 um (7290 um2). `signoff/cdac_side.t
 passes the kit's DRC deck, LVS and its D8 settling row at every corner.
 
 ![cdac_side](doc/cdac_side_layout.png)
+
+`layout/two_stage_comparator.tcl` draws the comparator (`make comparator-layout`). Its
+devices stand in two PMOS rows and one NMOS row, mirrored about the input pair's axis. The
+input pair is a common-centroid quad of 2.5 um fingers with a dummy at each end of both
+rows, the two integrating capacitors sit mirrored above the rows, and the clock drivers and
+tail device lie outside the mirrored core. Both inputs enter on the axis. The cell is 29.7
+by 44.5 um (1322 um2). `signoff/comparator.toml` passes the kit's DRC deck, LVS against the
+schematic's devices and its decision-time row at every corner (8.6 ns at tt, 18.2 ns at
+slow_cold, 5.5 ns at fast_hot, from a `signoff run` of that configuration while the layout
+was built), and LVS catches the planted fault_input_swapped. The converter's benches still
+simulate the comparator's schematic with its wire estimates, because this first layout
+extracts 253 fF of wiring and takes 0.57 pJ a decision at tt, against the converter's
+0.3 pJ row. `signoff/pending` keeps that item open.
+
+![two_stage_comparator](doc/two_stage_comparator_layout.png)
+
+`layout/bootstrap_switch.tcl` draws the bootstrap switch (`make switch-layout`). Its devices
+stand in one row between two Metal3 channels with both cap_cmim above, and the sampling
+devices and their isolated p-well (11.8 by 6 um) sit at the right edge, from which VOUT
+leaves towards the top plate. The cascode has an isolated p-well of its own (4.76 by 6 um).
+The cell is 63.9 by 32.4 um (2067 um2). `signoff/bootstrap_switch.toml` passes the kit's DRC
+deck and its own on-resistance row on the extraction (1.43 kOhm at tt, 1.86 kOhm at
+slow_cold and 1.35 kOhm at fast_hot, from a `signoff run` of that configuration while the
+layout was built). Its LVS and its planted fault stay open in `signoff/pending`, because
+signoff reads no isolbox in a schematic. The converter's benches simulate the switch's
+schematic, isolboxes included, with its wire estimates.
+
+![bootstrap_switch](doc/bootstrap_switch_layout.png)
 
 ## Set-up
 

@@ -126,6 +126,9 @@ it is read at the five levels.
 | `cu_p_ff`, `cu_n_ff` | fF | mean Cu of the units |
 | `sampling_gain_p`, `sampling_gain_n` | | slope of the held level over 0 to 1.0 V of input |
 | `full_scale_vpp` | V | differential full scale of the array with its parasitic and sampling gain |
+| `top_plate_p_ff`, `top_plate_n_ff`, `top_plate_difference_ff` | fF | capacitance a differential step sees on each top plate at 0.5 V, and the difference of the two |
+| `unit_spread_p_percent`, `unit_spread_n_percent` | % | spread of the 31 DEM units over their mean |
+| `share_error_p_percent`, `share_error_n_percent` | % | largest error of D3 to D0 against 8, 4, 2 and 1 sixteenths of a unit |
 | `leakage_na` | nA | switch leakage with 1.0 V across, larger direction |
 | `sampling_delay_p_ns`, `sampling_delay_n_ns` | ns | mean sampling delay after TRACK_B over 0 to 1.0 V |
 | `sampling_delay_spread_ns` | ns | its range over the inputs and both sides |
