@@ -7,6 +7,8 @@ NETLISTS   := $(LEAF_CELLS:%=build/xschem/%.spice)
 RTL        := rtl/clearshuffle_logic.sv rtl/prbs15.sv rtl/barrel_shifter.sv rtl/clock_gate.sv
 COSIM      := build/cosim/clearshuffle_cosim.so
 LAYOUT     := build/layout/cdac_side.gds
+DRAWN      := build/layout/two_stage_comparator.gds build/layout/bootstrap_switch.gds
+DEVICES    := $(DRAWN:build/layout/%.gds=build/xschem/%_devices.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= 10
 
@@ -97,8 +99,6 @@ layout-plot: $(LAYOUT)
 # Until a drawn block replaces its schematic in the converter's benches, its schematic keeps
 # the estimated wire capacitors (instances named CW*). LVS matches the layout against the
 # devices alone, in a copy without them.
-DRAWN := build/layout/two_stage_comparator.gds build/layout/bootstrap_switch.gds
-DEVICES := build/xschem/two_stage_comparator_devices.spice build/xschem/bootstrap_switch_devices.spice
 
 build/xschem/%_devices.spice: build/xschem/%.spice
 	grep -v -i '^cw' $< > $@

@@ -378,7 +378,13 @@ Layout
   schematic without those estimates, because signoff refuses ideal elements.
 - **The kit's isolbox has its isolated p-well first.** In diodes.lib the isolbox's
   terminals are the isolated p-well (isosub), the NWell ring and the substrate (bn), in
-  that order. The switch's schematic ties them to boot_bottom or casc, VDDA and VSS.
+  that order, so an instance ties them to boot_bottom or casc, VDDA and VSS.
+- **With the isolboxes in its schematic, the whole circuit stopped in a mismatch sample.**
+  The switch rows held at every corner with both isolboxes, but the ramp's mismatch
+  sample 1 stopped at 30.3 us with "timestep too small" in the isolbox's inner p-well
+  diode, and signoff's LVS reads no isolbox in a schematic. The schematic keeps the
+  switch without them until both are solved, and the drawn wells are checked by DRC
+  alone.
 - **The kit's Magic isolbox broke the rules and went unseen by its LVS deck.** Its nBuLay
   overlap was 0.365 um against the 0.62 um of nmosi.d, so the ring is widened inward to
   0.65 um, and it draws neither the diode recognition layer nor the isolbox text that the

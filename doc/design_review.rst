@@ -121,11 +121,12 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - high
      - Two isolbox instances in the schematic, and the input range stated as at most VDDA -
        0.08 V.
-     - Both isolboxes are in ``xschem/bootstrap_switch.sch`` as drawn (11.8 by 6 um and
-       4.76 by 6 um), the switch rows hold on them at every corner (bootstrap bench), and the
-       datasheet's operating conditions state the input range. The drawn switch's LVS in
-       ``signoff/bootstrap_switch.toml`` stays open in ``signoff/pending``, because signoff
-       reads no isolbox in a schematic.
+     - Open. The drawn switch has both isolated wells (11.8 by 6 um and 4.76 by 6 um), and
+       the datasheet's operating conditions state the input range. With both isolboxes in
+       the schematic the switch rows hold at every corner, but a ramp mismatch sample
+       stopped with "timestep too small" in the isolbox's inner diode, and signoff's LVS
+       reads no isolbox in a schematic, so the schematic does not hold them yet
+       (``switch_isolated_wells`` in ``signoff/pending``).
    * - R12
      - With VDDA at 1.32 V and the interface cells on a 1.08 V VDDD the comparator takes
        0.355 pJ a decision and 0.62 uA after deciding.

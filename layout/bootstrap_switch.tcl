@@ -386,29 +386,5 @@ puts [format "bootstrap_switch: %d transistors, isolboxes %.3f x %.3f and %.3f x
 cellname delete scratch
 gds write bootstrap_switch.gds
 
-# EXTRACTION
-# Magic cannot extract an isolbox, so the netlist that is simulated is Magic's extraction of
-# a flat copy with the two isolboxes added as drawn.
-flatten bootstrap_switch_flat
-load bootstrap_switch_flat
-extract do local
-extract all
-ext2spice format ngspice
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice -o bootstrap_switch_flat.spice
-set channel [open bootstrap_switch_flat.spice]
-set text [read $channel]
-close $channel
-set boxes ""
-foreach {group net} {sampling boot_bottom cascode casc} {
-    lassign $isolbox($group) width height
-    append boxes [format "XDiso_%s %s VDDA VSS isolbox l=%.3fu w=%.3fu\n" $net $net $width $height]
-}
-regsub -all {bootstrap_switch_flat} $text bootstrap_switch text
-regsub {\n\.ends} $text "\n$boxes.ends" text
-set channel [open bootstrap_switch_extracted.spice w]
-puts -nonewline $channel $text
-close $channel
 puts "bootstrap_switch written"
 quit -noprompt

@@ -1,10 +1,28 @@
 """Synthetic whole-circuit records in the layout that the decks write."""
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 
 import measure
 
 VDD = 1.2
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_post(folder, *arguments):
+    """Runs a post script on a run folder as signoff does, with its figures and its output."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    done = subprocess.run([sys.executable, *arguments], cwd=ROOT, env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return done.returncode, figures, done.stdout + done.stderr
 FIRST_FRAME = 3.25e-6
 FRAME = 4e-6
 FINE_STEP = 5e-9

@@ -1,12 +1,10 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from records import run_post
+
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
 
@@ -22,15 +20,8 @@ def d8_record(path, tau, step=0.25, start=400e-9, direction=-1):
 
 
 def run(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    done = subprocess.run([sys.executable, "benches/d8.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return done.returncode, figures
+    status, figures, _ = run_post(folder, "benches/d8.py")
+    return status, figures
 
 
 @pytest.mark.parametrize("direction", [-1, 1])

@@ -1,12 +1,10 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from records import run_post
+
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -21,15 +19,8 @@ def held_record(path, positive_error, negative_error):
 
 
 def run(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2")
-    done = subprocess.run([sys.executable, "benches/settling.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return done.returncode, figures
+    status, figures, _ = run_post(folder, "benches/settling.py")
+    return status, figures
 
 
 def test_settling_reads_a_known_error_in_lsb(tmp_path):

@@ -321,24 +321,3 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 820 2430 0 1 {name=l155 sig_type=std_logic lab=boot_top}
 C {lab_pin.sym} 820 2490 0 1 {name=l156 sig_type=std_logic lab=VSS}
 T {wiring estimate} 950 2420 0 0 0.2 0.2 {layer=8}
-T {ISOLATED WELLS} 0 2340 0 0 0.4 0.4 {}
-C {sg13g2_pr/isolbox.sym} 120 2580 0 0 {name=Diso_boot
-model=isolbox
-l=11.8u
-w=6u
-spiceprefix=X
-}
-C {lab_pin.sym} 120 2520 0 1 {name=l160 sig_type=std_logic lab=boot_bottom}
-C {lab_pin.sym} 120 2580 0 1 {name=l161 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 120 2640 0 1 {name=l162 sig_type=std_logic lab=VSS}
-T {p-well of Msample1, Msample2, Minput and Mfollow, sized as drawn: nBuLay under an NWell ring of 11.8 x 6 um} 250 2540 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/isolbox.sym} 820 2580 0 0 {name=Diso_casc
-model=isolbox
-l=4.76u
-w=6u
-spiceprefix=X
-}
-C {lab_pin.sym} 820 2520 0 1 {name=l163 sig_type=std_logic lab=casc}
-C {lab_pin.sym} 820 2580 0 1 {name=l164 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 820 2640 0 1 {name=l165 sig_type=std_logic lab=VSS}
-T {p-well of Mcasc, 4.76 x 6 um} 950 2540 0 0 0.2 0.2 {layer=8}

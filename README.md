@@ -242,7 +242,7 @@ and the check named must then fail. The first four were caught in the CI run abo
 | fault_circuit_model | `signoff/clearshuffle.toml` | the fourth capacitor of DEM unit 30 left out of the drawn array, so the unit holds 12 Cu | model_sndr |
 | fault_logic | `signoff/clearshuffle.toml` | the barrel shifter rotating the units the wrong way | logic_bench |
 | fault_input_swapped | `signoff/comparator.toml` | the second-row input fingers of the drawn comparator gated by the other input | LVS |
-| fault_well_open | `signoff/bootstrap_switch.toml` | the sampling devices' bulk cut from their isolated p-well in the drawn switch | LVS, open while signoff's LVS reads no isolbox |
+| fault_well_open | `signoff/bootstrap_switch.toml` | the sampling devices' bulk cut from their isolated p-well in the drawn switch | LVS |
 
 ## Layout
 
@@ -279,11 +279,12 @@ stand in one row between two Metal3 channels with both cap_cmim above, and the s
 devices and their isolated p-well (11.8 by 6 um) sit at the right edge, from which VOUT
 leaves towards the top plate. The cascode has an isolated p-well of its own (4.76 by 6 um).
 The cell is 63.9 by 32.4 um (2067 um2). `signoff/bootstrap_switch.toml` passes the kit's DRC
-deck and its own on-resistance row on the extraction (1.43 kOhm at tt, 1.86 kOhm at
-slow_cold and 1.35 kOhm at fast_hot, from a `signoff run` of that configuration while the
-layout was built). Its LVS and its planted fault stay open in `signoff/pending`, because
-signoff reads no isolbox in a schematic. The converter's benches simulate the switch's
-schematic, isolboxes included, with its wire estimates.
+deck, LVS and its own on-resistance row on the extraction (1.41 kOhm at tt, 1.84 kOhm at
+slow_cold and 1.33 kOhm at fast_hot, from a `signoff run` of that configuration while the
+layout was built), and LVS catches the planted fault_well_open. The isolated wells are in
+no schematic yet, so LVS compares the switch without them, and the converter's benches
+simulate the switch's schematic with its wire estimates. `signoff/pending` keeps both items
+open.
 
 ![bootstrap_switch](doc/bootstrap_switch_layout.png)
 
