@@ -298,9 +298,10 @@ make test
 `make` installs numpy and pytest for Python 3 if they are missing, creates
 `$HOME/.xschem`, builds the leaf netlists, the co-simulated logic and the drawn array,
 runs the function bench at the typical corner and prints each frame's code. `make test`
+also draws the comparator and the switch (`make comparator-layout switch-layout`), and
 runs the measurement tests and `signoff run` on every configuration in `signoff/`, all side
 by side with ten jobs for each configuration, which is what CI does through `.ci/run`. `make crossed` runs the
-crossed corners outside CI, and `make layout-plot` redraws the layout picture. `make model`
+crossed corners outside CI, and `make layout-plot` redraws the array's picture (`make doc/two_stage_comparator_layout.png` and `make doc/bootstrap_switch_layout.png` the others). `make model`
 builds the model's driver, `make lint` lints the RTL with Verilator's -Wall, and `make
 datasheet RUN_LABEL="..."` redraws the datasheet's plots and results table from the run
 folders of a whole sign-off run under `build/signoff/`. The datasheet is
