@@ -379,12 +379,14 @@ Layout
 - **The kit's isolbox has its isolated p-well first.** In diodes.lib the isolbox's
   terminals are the isolated p-well (isosub), the NWell ring and the substrate (bn), in
   that order, so an instance ties them to boot_bottom or casc, VDDA and VSS.
-- **With the isolboxes in its schematic, the whole circuit stopped in a mismatch sample.**
-  The switch rows held at every corner with both isolboxes, but the ramp's mismatch
-  sample 1 stopped at 30.3 us with "timestep too small" in the isolbox's inner p-well
-  diode, and signoff's LVS reads no isolbox in a schematic. The schematic keeps the
-  switch without them until both are solved, and the drawn wells are checked by DRC
-  alone.
+- **The wire estimates stopped the ramp's mismatch sample 1.** With estimated loads on
+  every net between blocks and both isolboxes in the switch's schematic, sample 1 stopped
+  at 30.257 us with "timestep too small" in the isolbox's inner p-well diode. Without the
+  isolboxes it stopped at the same instant, now naming node vref, so the wire estimates
+  are enough to cause it. We have not found the mechanism. The estimates and the
+  isolboxes are kept off the main line until the run converges with them, and the switch
+  rows, which held with both isolboxes at every corner, wait with them. signoff's LVS
+  also reads no isolbox in a schematic, so the drawn wells are checked by DRC alone.
 - **The kit's Magic isolbox broke the rules and went unseen by its LVS deck.** Its nBuLay
   overlap was 0.365 um against the 0.62 um of nmosi.d, so the ring is widened inward to
   0.65 um, and it draws neither the diode recognition layer nor the isolbox text that the

@@ -123,9 +123,9 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
        0.08 V.
      - Open. The drawn switch has both isolated wells (11.8 by 6 um and 4.76 by 6 um), and
        the datasheet's operating conditions state the input range. With both isolboxes in
-       the schematic the switch rows hold at every corner, but a ramp mismatch sample
-       stopped with "timestep too small" in the isolbox's inner diode, and signoff's LVS
-       reads no isolbox in a schematic, so the schematic does not hold them yet
+       the schematic the switch rows hold at every corner, but signoff's LVS reads no
+       isolbox in a schematic, and the whole circuit with them has not yet run apart from
+       the wire estimates, so the schematic does not hold them yet
        (``switch_isolated_wells`` in ``signoff/pending``).
    * - R12
      - With VDDA at 1.32 V and the interface cells on a 1.08 V VDDD the comparator takes
@@ -151,9 +151,10 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - medium
      - Estimated wire loads on every net between blocks, and a 0.8 fF budget on the
        difference.
-     - ``spice/clearshuffle_sar.spice`` carries a wire load with its reason on every net
-       between blocks, and the own row top_plate_difference holds the model bench's
-       difference of the two top-plate capacitances at 0.8 fF at every corner.
+     - Partly built. The own row top_plate_difference holds the model bench's difference
+       of the two top-plate capacitances at 0.8 fF at every corner. The wire estimates
+       stopped the ramp's mismatch sample 1 with "timestep too small" and are open
+       (``wire_loads`` in ``signoff/pending``).
    * - R15
      - The droop bench holds the comparator in reset, so the input pair's gate current of
        0.33 nA in each decision is left out.

@@ -35,11 +35,12 @@ design instead, an integrating PMOS first stage driving a StrongARM latch, becau
 PMOS StrongARM decided wrongly once the top-plate common mode fell below about 0.13 V
 (doc/design_notes.rst, Comparator).
 
-Until the core is drawn, every net between blocks in `spice/clearshuffle_sar.spice` carries
-an estimated wire load: 4 fF on each top plate, 2 to 3 fF on the switch and comparator
-controls and the decisions, and 2 fF on each of the 70 bottom-plate controls. The own row
-top_plate_difference holds the difference of the two top-plate capacitances, from the model
-bench's block runs, at 0.8 fF, which moves the mid-scale transition by 0.1 LSB.
+The nets between blocks in `spice/clearshuffle_sar.spice` carry no wire estimates yet. With
+4 fF on each top plate, 2 to 3 fF on the switch and comparator controls and 2 fF on each
+bottom-plate control, the ramp's mismatch sample 1 stopped with "timestep too small" at
+30.3 us, so `signoff/pending` keeps the estimates open. The own row top_plate_difference
+holds the difference of the two top-plate capacitances, from the model bench's block runs,
+at 0.8 fF, which moves the mid-scale transition by 0.1 LSB.
 
 The macro holds no feedback amplifier and no self-biased block, so no stability or
 start-up row applies. The comparator's two stages are clocked and draw current only
@@ -362,7 +363,10 @@ hour apart. A third, of 7405d82, which gives the whole-circuit benches 45 minute
 same figures in 47 min 3 s and 318 CPU minutes. A fourth, of 70a98d3 on a quieter machine,
 took 38 min 54 s and 272 CPU minutes, and a fifth, of 2fe349d with shorter comparator, array
 and cdac decks, 38 min 6 s and 267 CPU minutes (one model characterisation in it stopped on a
-step ceiling that the next commit takes back). The earlier clean-clone runs, with fewer
+step ceiling that the next commit takes back). A sixth, of eb9505d, passed in 49 min 50 s
+beside other simulations on the same machine. With the drawn comparator's and switch's
+configurations added, a run of e6f5218 took 56 min 1 s and 284 CPU minutes and failed on the
+wire estimates (see `signoff/pending`). The earlier clean-clone runs, with fewer
 benches, took 29 min 50 s to 40 min 48 s. Every run since the logic's power and the model at
 speed came in is above our aim of 30 minutes, so `signoff/pending` keeps it as an open item.
 `doc/design_notes.rst` has what was tried.
