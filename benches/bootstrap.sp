@@ -4,7 +4,8 @@ bootstrap_switch: on resistance, off leakage, terminal stress and energy
 * SUPPLIES
 vdda vdda 0 pwl(0 0 0.5u {vdd})
 vaux vaux 0 pwl(0 0 0.5u {vdd})
-vddd vddd 0 pwl(0 0 0.5u {vdd})
+.param vddd_offset=0
+vddd vddd 0 pwl(0 0 0.5u {vdd+vddd_offset})
 
 * TRACK PHASE
 * one frame every 4 us, tracking for the first 1 us

@@ -4,7 +4,8 @@ two_stage_comparator: offset, decision time, energy, noise estimate and SAR sequ
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
+.param vddd_offset=0
+Vddd vddd 0 {vdd+vddd_offset}
 
 * CLOCK
 Vckin ckin 0 pulse(0 {vdd} 125n 100p 100p 124.9n {tck})

@@ -5,7 +5,8 @@ two_stage_comparator alone: decision time for a 0.25 LSB input on the drawn comp
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
+.param vddd_offset=0
+Vddd vddd 0 {vdd+vddd_offset}
 
 * CLOCK
 * CLK is high in the second half of every cycle, as in a conversion.

@@ -4,7 +4,8 @@ clearshuffle-sar droop: held voltage over one conversion with the input at the o
 
 * SUPPLIES
 Vdda vdda 0 pwl(0 0 1u {vdd})
-Vddd vddd 0 pwl(0 0 1u {vdd})
+.param vddd_offset=0
+Vddd vddd 0 pwl(0 0 1u {vdd+vddd_offset})
 Vref_source vref_source 0 pwl(0 0 1u {vref})
 Rref vref_source vref 10
 

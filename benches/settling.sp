@@ -4,7 +4,8 @@ clearshuffle-sar settling: full-scale step through 1 kOhm at the start of a 1 us
 
 * SUPPLIES
 Vdda vdda 0 pwl(0 0 1u {vdd})
-Vddd vddd 0 pwl(0 0 1u {vdd})
+.param vddd_offset=0
+Vddd vddd 0 pwl(0 0 1u {vdd+vddd_offset})
 Vref_source vref_source 0 pwl(0 0 1u {vref})
 Rref vref_source vref 10
 

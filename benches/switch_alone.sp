@@ -3,7 +3,8 @@ bootstrap_switch alone: on resistance over the input range after one hold phase
 
 * SUPPLIES
 vdda vdda 0 pwl(0 0 0.5u {vdd})
-vddd vddd 0 pwl(0 0 0.5u {vdd})
+.param vddd_offset=0
+vddd vddd 0 pwl(0 0 0.5u {vdd+vddd_offset})
 
 * TRACK PHASE
 * The boot capacitor charges in the first hold, and the switch tracks from 1.5 us.
