@@ -75,9 +75,12 @@ clean:
 
 
 # CROSSED CORNERS
-.PHONY: crossed
+.PHONY: crossed crossed-split
 crossed: $(NETLISTS) $(LAYOUT)
 	crossed/run.sh
+
+crossed-split: $(NETLISTS) $(LAYOUT)
+	crossed/run.sh split
 
 # CDAC LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

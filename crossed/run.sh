@@ -2,32 +2,30 @@
 set -u
 
 export config=crossed/crossed.toml
-export out=build/crossed
-corners="slow_hot_low slow_cold_high fast_hot_low fast_cold_high sf_cold_low fs_cold_low
+crossings="slow_hot_low slow_cold_high fast_hot_low fast_cold_high sf_cold_low fs_cold_low
 slow_devices_fast_passives fast_devices_slow_passives"
-benches=${*:-"bootstrap settling droop cdac comparator"}
+splits="slow_cold_vddd_high slow_cold_vddd_low fast_hot_vddd_high fast_hot_vddd_low"
+jobs_at_once=${CROSSED_JOBS:-3}
 
-# JOB LIST
-# The list keeps the order of the benches, so the long comparator runs start last.
-mkdir -p "$out"
-jobs=$out/jobs.txt
-: > "$jobs"
-for bench in $benches; do
-  for corner in $corners; do
-    echo "$bench $corner" >> "$jobs"
-  done
-done
-
-# SOURCE STATE
-{
-  echo "start $(date -u +%FT%TZ) commit $(git log -1 --format=%h)"
-  git status --short
-} > "$out/state.txt"
+# SETS
+# "crossed/run.sh" runs both sets with their own benches, "crossed/run.sh split comparator"
+# one set with the benches named.
+sets="crossings split"
+case ${1:-} in
+  crossings|split) sets=$1; shift ;;
+esac
+if [ $# -gt 0 ]; then
+  crossing_benches="$*"
+  split_benches="$*"
+else
+  crossing_benches="bootstrap settling droop cdac comparator"
+  split_benches="bootstrap settling droop comparator"
+fi
 
 # RUNS
-# Three at a time, each in its own folder, which signoff empties first.
+# Each run has its own folder, which signoff empties first.
 run_one() {
-  local bench=$1 corner=$2
+  local out=$1 bench=$2 corner=$3
   local dir=$out/$bench/$corner
   mkdir -p "$dir"
   if signoff sim "$config" "$bench" --corner "$corner" --samples 0 -j 1 --out "$dir" > "$dir.log" 2>&1; then
@@ -41,31 +39,93 @@ run_one() {
   fi
 }
 export -f run_one
-xargs -P 3 -L 1 bash -c 'run_one "$0" "$1"' < "$jobs"
-status=$?
 
-{
-  echo "end $(date -u +%FT%TZ) commit $(git log -1 --format=%h)"
-  git status --short
-} >> "$out/state.txt"
+# SUPPLY CHECK
+# Every split corner must reach the decks with its own VDDD, and each sign-off twin with VDDD
+# equal to VDDA, before any long run starts.
+check_supply() {
+  local out=$1/supply_check
+  local status=0 corner expected printed
+  mkdir -p "$out"
+  while read -r corner expected; do
+    signoff sim "$config" supply_check --corner "$corner" --samples 0 -j 1 \
+      --out "$out/$corner" > "$out/$corner.log" 2>&1
+    printed=$(sed -n 's/.*vddd_offset_mv=\([-0-9.e+]*\).*/\1/p' "$out/$corner.log")
+    if [ -n "$printed" ] && awk -v p="$printed" -v e="$expected" 'BEGIN { exit !((p - e) ^ 2 < 1e-6) }'; then
+      echo "supply $corner: VDDD - VDDA = $printed mV"
+    else
+      echo "supply $corner: VDDD - VDDA = ${printed:-nothing} mV, expected $expected (see $out/$corner.log)"
+      status=1
+    fi
+  done <<EOF
+slow_cold 0
+fast_hot 0
+slow_cold_vddd_high 50
+slow_cold_vddd_low -50
+fast_hot_vddd_high 50
+fast_hot_vddd_low -50
+EOF
+  return $status
+}
 
-# SUMMARY
-# Every run must leave its judged rows, or the whole set fails.
-summary=$out/values.csv
-echo "bench,row,where,value,unit,netlist" > "$summary"
-while read -r bench corner; do
-  values=$out/$bench/$corner/spec/values.csv
-  if [ -s "$values" ] && [ "$(wc -l < "$values")" -gt 1 ]; then
-    tail -n +2 "$values" | sed "s/^/$bench,/" >> "$summary"
-  else
-    echo "no judged rows from $bench at $corner"
+# ONE SET
+# The job list keeps the order of the benches, so the long comparator runs start last.
+run_set() {
+  local out=$1 corners=$2 benches=$3
+  local jobs=$out/jobs.txt status=0 bench corner values logs
+  mkdir -p "$out"
+  : > "$jobs"
+  for bench in $benches; do
+    for corner in $corners; do
+      echo "$out $bench $corner" >> "$jobs"
+    done
+  done
+
+  {
+    echo "start $(date -u +%FT%TZ) commit $(git log -1 --format=%h)"
+    git status --short
+  } > "$out/state.txt"
+
+  xargs -P "$jobs_at_once" -L 1 bash -c 'run_one "$0" "$1" "$2"' < "$jobs" || status=1
+
+  {
+    echo "end $(date -u +%FT%TZ) commit $(git log -1 --format=%h)"
+    git status --short
+  } >> "$out/state.txt"
+
+  # Every run must leave its judged rows, or the whole set fails.
+  echo "bench,row,where,value,unit,netlist" > "$out/values.csv"
+  while read -r _ bench corner; do
+    values=$out/$bench/$corner/spec/values.csv
+    if [ -s "$values" ] && [ "$(wc -l < "$values")" -gt 1 ]; then
+      tail -n +2 "$values" | sed "s/^/$bench,/" >> "$out/values.csv"
+    else
+      echo "no judged rows from $bench at $corner"
+      status=1
+    fi
+  done < "$jobs"
+
+  logs=$(awk '{ print $1 "/" $2 "/" $3 ".log" }' "$jobs")
+  echo "$(grep -h '^row .* met ' $logs | wc -l) rows met, see $out/values.csv"
+  if grep -hE '^row .*(missed|not measured)' $logs; then
     status=1
   fi
-done < "$jobs"
+  return $status
+}
 
-logs=$(sed "s|^\([^ ]*\) \(.*\)|$out/\1/\2.log|" "$jobs")
-echo "$(grep -h '^row .* met ' $logs | wc -l) rows met, see $summary"
-if grep -hE '^row .*(missed|not measured)' $logs; then
-  status=1
-fi
+status=0
+for set in $sets; do
+  case $set in
+    crossings)
+      run_set build/crossed "$crossings" "$crossing_benches" || status=1
+      ;;
+    split)
+      if check_supply build/crossed/split; then
+        run_set build/crossed/split "$splits" "$split_benches" || status=1
+      else
+        status=1
+      fi
+      ;;
+  esac
+done
 exit $status
