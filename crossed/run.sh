@@ -4,7 +4,8 @@ set -u
 export config=crossed/crossed.toml
 crossings="slow_hot_low slow_cold_high fast_hot_low fast_cold_high sf_cold_low fs_cold_low
 slow_devices_fast_passives fast_devices_slow_passives"
-splits="slow_cold_vddd_high slow_cold_vddd_low fast_hot_vddd_high fast_hot_vddd_low"
+# The split set runs each sign-off extreme with VDDD tied too, so that both sit in one table.
+splits="slow_cold slow_cold_vddd_high slow_cold_vddd_low fast_hot fast_hot_vddd_high fast_hot_vddd_low"
 jobs_at_once=${CROSSED_JOBS:-3}
 
 # SETS
