@@ -46,18 +46,13 @@ export -f run_one
 # equal to VDDA, before any long run starts.
 check_supply() {
   local out=$1/supply_check
-  local status=0 corner expected printed
+  local status=0 corner expected
   mkdir -p "$out"
   while read -r corner expected; do
     signoff sim "$config" supply_check --corner "$corner" --samples 0 -j 1 \
       --out "$out/$corner" > "$out/$corner.log" 2>&1
-    printed=$(sed -n 's/.*vddd_offset_mv=\([-0-9.e+]*\).*/\1/p' "$out/$corner.log")
-    if [ -n "$printed" ] && awk -v p="$printed" -v e="$expected" 'BEGIN { exit !((p - e) ^ 2 < 1e-6) }'; then
-      echo "supply $corner: VDDD - VDDA = $printed mV"
-    else
-      echo "supply $corner: VDDD - VDDA = ${printed:-nothing} mV, expected $expected (see $out/$corner.log)"
-      status=1
-    fi
+    echo -n "supply $corner: "
+    python3 crossed/supply_offset.py "$out/$corner/spec/supply_check/$corner/run.log" "$expected" || status=1
   done <<EOF
 slow_cold 0
 fast_hot 0
