@@ -21,7 +21,8 @@ Running
 -------
 
 ``make crossed`` runs ``crossed/run.sh``, which runs the bootstrap, settling, droop, cdac and
-comparator benches once at each crossing, three runs at a time, each in a folder of its own::
+comparator benches once at each crossing, and then the split supply (see below). It keeps three
+runs going at a time (``CROSSED_JOBS`` sets another number), each in a folder of its own::
 
     signoff sim crossed/crossed.toml BENCH --corner CROSSING --samples 0 -j 1 --out build/crossed/BENCH/CROSSING
 
@@ -30,8 +31,8 @@ corners, so every row keeps its limit and is judged at the crossing named, the s
 droop rows too, which the sign-off holds at one corner each. The script gathers the judged
 rows in ``build/crossed/values.csv``, records the commit and the state of the working tree in
 ``build/crossed/state.txt``, and exits non-zero when a run fails, a row is missed or a run
-leaves no judged row. Benches named on its command line are run alone
-(``crossed/run.sh comparator``).
+leaves no judged row. A first argument of ``crossings`` or ``split`` runs that set alone, and
+benches named after it are run alone (``crossed/run.sh crossings comparator``).
 
 Results
 -------
@@ -199,3 +200,181 @@ had lost its bias there: the reset driver's fast NMOS pulled rst to 0.6 V at CLK
 the reset switches no longer sank the tail current and the input pair sat in triode. The
 decisions were right. The noise copy's CLK is now set where the tail driver has turned on, and
 the bench stops if rst is not still high there. The figures above are from that bench.
+
+Split supply
+------------
+
+VDDA and VDDD are one supply brought in on separate pins, and may differ by at most 50 mV.
+Every block bench ties them, although the comparator's clock buffer and the switches' track
+buffers are kit cells on VDDD that drive gates on VDDA. We therefore run the comparator and
+sampling-network benches with VDDD 50 mV above and 50 mV below VDDA at the two sign-off
+extremes, with VDDA, process, temperature and passives as there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDA (V)
+     - VDDD (V)
+     - Temperature (C)
+     - Passives
+   * - slow_cold_vddd_high
+     - ss
+     - 1.08
+     - 1.13
+     - 0
+     - wcs
+   * - slow_cold_vddd_low
+     - ss
+     - 1.08
+     - 1.03
+     - 0
+     - wcs
+   * - fast_hot_vddd_high
+     - ff
+     - 1.32
+     - 1.37
+     - 70
+     - bcs
+   * - fast_hot_vddd_low
+     - ff
+     - 1.32
+     - 1.27
+     - 70
+     - bcs
+
+The benches take VDDD as ``{vdd+vddd_offset}`` and set ``.param vddd_offset=0`` themselves.
+The split corners in ``crossed/crossed.toml`` pass ``vddd_offset`` as a corner parameter of
++0.05 or -0.05. Note that the deck's default is overridden only because signoff writes the
+corner's parameters a second time after the deck (ngspice keeps the last ``.param`` of a
+name), which its manual does not promise. The split set therefore starts with
+``crossed/supply_check.sp``, a deck that prints the VDDD it took, at the four split corners
+and at slow_cold and fast_hot, and stops unless VDDD - VDDA reads +50, -50 and 0 mV as
+expected.
+
+``make crossed-split`` runs the split set alone, and ``crossed/run.sh split comparator``
+reruns the comparator at its six corners after a change to the comparator. The runs go to
+``build/crossed/split/BENCH/CORNER``, with the summary in ``build/crossed/split/values.csv``.
+The split set runs slow_cold and fast_hot with VDDD tied as well, so that the effect of the
+split is read in one table from one commit.
+
+Split-supply figures
+~~~~~~~~~~~~~~~~~~~~
+
+Every figure below comes from ``CROSSED_JOBS=2 crossed/run.sh split`` on commit 670950c, with
+a clean tree for everything that was simulated. The bootstrap and comparator benches simulate
+the xschem schematics. The settling and droop benches hold the sampling network with
+cdac_side as its drawn layout, extracted with capacitance only, although ``signoff sim``
+labels every row "schematic". The switch energy is the VDDA energy of the bootstrap bench's
+switch over one 4 us frame, tracking included, and has no row. The supply check of the same
+run read VDDD - VDDA of exactly +50 and -50 mV at the split corners and 0 mV at their twins.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Corner
+     - Ron (kOhm)
+     - Leakage (nA)
+     - Device voltage (V)
+     - Switch energy (pJ)
+     - Settling (LSB)
+     - Droop (LSB)
+     - Noise (uV)
+     - Decision (ns)
+     - Energy (pJ)
+     - Sequence errors
+   * - limit
+     - 2
+     - 0.3
+     - 1.5
+     - none
+     - 0.5
+     - 0.5
+     - 450
+     - 100
+     - 0.3
+     - 0
+   * - slow_cold, tied
+     - 1.763
+     - 0.0226
+     - 1.196
+     - 0.0536
+     - 0.0040
+     - 0.0676
+     - 324.6
+     - 6.918
+     - 0.1598
+     - 0
+   * - slow_cold_vddd_high
+     - 1.764
+     - 0.0226
+     - 1.195
+     - 0.0538
+     - 0.0044
+     - 0.0676
+     - 324.8
+     - 6.917
+     - 0.1600
+     - 0
+   * - slow_cold_vddd_low
+     - 1.762
+     - 0.0226
+     - 1.193
+     - 0.0536
+     - 0.0041
+     - 0.0677
+     - 324.3
+     - 6.919
+     - 0.1595
+     - 0
+   * - fast_hot, tied
+     - 1.304
+     - 0.2373
+     - 1.409
+     - 0.1777
+     - 0.1346
+     - 0.3787
+     - 439.6
+     - 1.877
+     - 0.2790
+     - 0
+   * - fast_hot_vddd_high
+     - 1.304
+     - 0.2373
+     - 1.412
+     - 0.1746
+     - 0.1374
+     - 0.3786
+     - 438.9
+     - 1.880
+     - 0.2787
+     - 0
+   * - fast_hot_vddd_low
+     - 1.304
+     - 0.2373
+     - 1.405
+     - 0.1858
+     - 0.1357
+     - 0.3787
+     - 440.4
+     - 1.876
+     - 0.2799
+     - 0
+
+All 36 row figures at the split corners meet their rows, and so do the 18 of the tied twins.
+A 50 mV split moves no row figure by more than 0.6 % of its limit against its tied twin. The
+largest changes are:
+
+- settling error at fast_hot, 0.137 LSB with VDDD high against 0.135 LSB tied (0.003 LSB)
+- comparator energy at fast_hot, 0.2799 pJ with VDDD low against 0.2790 pJ tied, 93 % of the
+  row
+- comparator noise at fast_hot, 440.4 uV with VDDD low against 439.6 uV tied, 97.9 % of the
+  row, the least margin of the set
+- switch energy at fast_hot, 0.186 pJ a frame with VDDD low against 0.178 pJ tied (4.5 %)
+
+Note that the comparator bench's noise copy takes CLK from an ideal source at its bias point,
+so VDDD reaches the noise estimate only through the load buffers on its outputs. The bench
+stimuli still swing to VDDA where they feed a VDDD buffer. That sets the buffer's own input
+level and VDDD current, which no row reads.

@@ -526,3 +526,14 @@ Measurements
   the ECG frame gave the ECG frame a leverage of 0.31, so a 3 LSB error in it read about
   2.1 LSB. The ECG code is now judged against the fit of the PPG frames alone, whose own
   residual is printed as ``ppg_fit_error_lsb``.
+
+Split supply
+------------
+
+- **The corner's VDDD could not reach a deck through the environment.** signoff sets
+  ``SIGNOFF_<PARAMETER>`` for command benches only, and ngspice's control language does not
+  read the environment (``$SIGNOFF_VDDD_OFFSET`` gave "no such variable"). The benches now take
+  VDDD as ``{vdd+vddd_offset}`` with a default of 0 in the deck. That default is overridden by
+  the split corners only because signoff repeats the corner's ``.param`` lines after the deck,
+  and ngspice keeps the last one, so the split set first runs a deck that prints the VDDD it
+  took at each split corner and its tied twin and stops on any difference.
