@@ -531,8 +531,9 @@ Split supply
 ------------
 
 - **The corner's VDDD could not reach a deck through the environment.** signoff sets
-  ``SIGNOFF_<PARAMETER>`` for command benches only, and ngspice's control language does not
-  read the environment (``$SIGNOFF_VDDD_OFFSET`` gave "no such variable"). The benches now take
+  ``SIGNOFF_<PARAMETER>`` for scripts and command benches only, and a deck's environment held
+  none. ngspice also lower-cases ``$SIGNOFF_VDDD_OFFSET`` before it looks in the environment,
+  so an upper-case variable gave "no such variable" even when set. The benches now take
   VDDD as ``{vdd+vddd_offset}`` with a default of 0 in the deck. That default is overridden by
   the split corners only because signoff repeats the corner's ``.param`` lines after the deck,
   and ngspice keeps the last one, so the split set first runs a deck that prints the VDDD it
