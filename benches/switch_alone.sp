@@ -28,21 +28,10 @@ itest2 out2 0 pulse(0 1u 2.4u 10n 10n 340n 4u)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 1n 2.8u
 
-* ON RESISTANCE
-meas tran base0 find v(out0) at=2.35u
-meas tran base1 find v(out1) at=2.35u
-meas tran base2 find v(out2) at=2.35u
-meas tran pull0 find v(out0) at=2.74u
-meas tran pull1 find v(out1) at=2.74u
-meas tran pull2 find v(out2) at=2.74u
-let r0 = (base0 - pull0) / 1e-6
-let r1 = (base1 - pull1) / 1e-6
-let r2 = (base2 - pull2) / 1e-6
-let ron = 0.5 * (r0 + r1 + abs(r0 - r1))
-let ron = 0.5 * (ron + r2 + abs(ron - r2))
-let ron_kohm = ron / 1e3
-echo "ron_kohm = $&ron_kohm"
+wrdata switch_alone.txt v(out0) v(out1) v(out2)
 .endc
 .end
