@@ -387,6 +387,20 @@ Layout
   isolboxes are kept off the main line until the run converges with them, and the switch
   rows, which held with both isolboxes at every corner, wait with them. signoff's LVS
   also reads no isolbox in a schematic, so the drawn wells are checked by DRC alone.
+- **The stop of sample 1 was a Newton failure, and a shunt on every node ends it.** Rerun
+  outside signoff, the sample stopped at the same instant every time, 7 ns after a clock
+  fall, while the comparator's latch regenerated with both regeneration nodes falling
+  together after the clock edge had kicked them to 1.5 V. The step was cut to 6e-20 s,
+  so Newton failed at every step size, and ``itl4`` of 100 stopped it exactly as before.
+  A 1 TOhm or a 100 TOhm shunt from every node to ground (``rshunt``), or 100 pF on VREF,
+  each carried the run through. Because three unrelated changes all did, the shunt may
+  only move the run off an unlucky trajectory, and a later change can stop another run in
+  the same way. The whole-circuit benches now set ``rshunt`` to 1e14, and
+  the wire estimates are back. With them, the ramp at tt and its five mismatch samples ran
+  to the end (``signoff sim`` of d57a6d6), with no wrong decision at tt, none in the
+  samples that their comparator offsets leave unexplained, and code errors of 0.004 to
+  0.931 LSB. The function run at tt on the drawn switch ran to the end as well. A shunt of 100 TOhm on each of about 650 nodes draws under 10 pA,
+  against the 9 nW of the ECG mode.
 - **The kit's Magic isolbox broke the rules and went unseen by its LVS deck.** Its nBuLay
   overlap was 0.365 um against the 0.62 um of nmosi.d, so the ring is widened inward to
   0.65 um, and it draws neither the diode recognition layer nor the isolbox text that the
