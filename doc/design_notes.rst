@@ -397,7 +397,7 @@ Layout
   only move the run off an unlucky trajectory, and a later change can stop another run in
   the same way. The whole-circuit benches now set ``rshunt`` to 1e14, and
   the wire estimates are back. With them, the ramp at tt and its five mismatch samples ran
-  to the end (``signoff sim`` of d57a6d6), with no wrong decision at tt, none in the
+  to the end (``signoff sim`` of the commit that brought them back, 2b07422), with no wrong decision at tt, none in the
   samples that their comparator offsets leave unexplained, and code errors of 0.004 to
   0.931 LSB. The function run at tt on the drawn switch ran to the end as well. A shunt of 100 TOhm on each of about 650 nodes draws under 10 pA,
   against the 9 nW of the ECG mode.
