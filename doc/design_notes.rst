@@ -552,3 +552,56 @@ Split supply
   the split corners only because signoff repeats the corner's ``.param`` lines after the deck,
   and ngspice keeps the last one, so the split set first runs a deck that prints the VDDD it
   took at each split corner and its tied twin and stops on any difference.
+
+Comparator resizing
+-------------------
+
+- **Counted with both stages, the noise missed because the first stage's gain was low.**
+  The 0.5/0.5 um tail ran the input pair out of weak inversion, so the first stage reached
+  the latch's threshold with a gain of only 2.7 to 7.9. In weak inversion the gain at the
+  decision approaches the drains' swing over n UT, and that swing is set by the latch's
+  NMOS threshold (0.29 V at tt). The tail is now 0.15/1.5 um and gives each input device
+  1.1 uA at tt, with a gm/I of 26 per volt. The gain at the decision is 7.8 to 9.1 at tt, 10.2 to 12.4 at slow_cold and 5.9
+  to 6.6 at fast_hot, and the total noise reads 318.7 uV at tt, 277.2 uV at slow_cold
+  and 392.8 uV at fast_hot. The slowest decision takes 32.4 ns, at slow_cold.
+- **A slower first stage let the latch fire before its inputs reached the threshold.**
+  With 2 um latch inputs and a 0.15/2 um tail the comparator bench stopped at 0.5 V common
+  mode with "stage 2 decides before fp/fn reach the threshold". While fp and fn creep
+  towards the threshold, the latch's subthreshold current already discharges op and on.
+  The latch inputs are back at 1 um, and 7 fF MIM capacitors on op and on lengthen the
+  latch's linear phase. In a reduced copy of the bench (its overdrive cycles and noise
+  copies only) at fast_hot the stage 2 window grew from 0.31 to 1.1 ns with them, and the
+  second stage's input-referred share fell from 267 to 155 uV, for 30 fJ a decision. In
+  the same copy a 5 um square integrating capacitor made the latch fire early again at
+  0.5 V common mode. Shorter latch inputs (2/0.3 um)
+  raised the gain to 7.6 but shortened the window to 0.3 ns again, and longer ones
+  (1/1 um) have a lower threshold, which dropped the gain to 4.9.
+- **The reset switches set half of the first stage's noise estimate.** The noise copy
+  sinks the pair's current in the reset switches, whose thermal noise power against the
+  pair's is about 2 UT/V(fp) at that bias. With 0.15/2 um switches fp sat near 60 mV at
+  fast_hot, so the switches gave as much noise as the pair. Switches of 0.15/3 um brought
+  the reduced bench at fast_hot_low from 442 to 397 uV. A 0.3 um wide switch of the same
+  resistance puts four times the gate area on rst and cost 49 fJ a decision at 0.3/4 um,
+  and a 0.3/0.45 um thick-oxide switch gave 596 uV. Narrow devices are drawn with a
+  contact pad at each end.
+- **The hold droop missed with the comparator clocked.** Once the latch had decided, the
+  tail held the first stage's drains at VDDA for the rest of the 125 ns high phase, and
+  the input pair's gate current charged the held plates. A NOR of the latch's inverter
+  outputs now drives doneb, which joins CLK in the tail and reset NAND gates. After the
+  decision the tail is off, fp and fn are reset, and the tail node falls back to a
+  threshold above the lower input, so the pair's channel is no longer inverted. The SR
+  latch holds the decision as before. hold_droop reads 0.381 LSB at fast_hot (0.579 LSB
+  before). The drains now stop near the latch's threshold instead of VDDA, and the energy
+  fell to 0.134 pJ at tt and 0.189 pJ at fast_hot (0.198 and 0.279 pJ before).
+- **The drawn comparator's wiring still costs more than the comparator itself.** The
+  first drawing extracted 253 fF of wiring, with every line running to a column at the
+  cell's edge. Each column now stands among its net's stubs, only the nets that carry the
+  input difference before the decision keep paired and shielded tracks, and the logic
+  nets share tracks where they do not overlap. The new drawing extracts 195.7 fF with
+  eight more devices and two more capacitors. op and on carry 25 fF each, OUTN and OUTP
+  18 to 19 fF and doneb 16 fF, because the latch's nets reach all three rows and both
+  halves of the cell. Moving the latch PMOS into the lower row (196.9 fF) and a wider
+  track pitch (188.0 fF at 0.7 um) did not help. On the extraction the comparator takes
+  0.339 pJ a decision at tt and 0.483 pJ at fast_hot in its own bench, in which the SR
+  latch changes state in every cycle, so the converter keeps the schematic until a denser
+  floorplan with fewer channels is drawn.
