@@ -176,7 +176,7 @@ foreach stub $stubs {
 # right. The supplies' columns stand under the capacitors, whose bottom plates they take.
 # The inputs come down on each side of the axis, with the tail node between them.
 set cap_x(integrating) [expr {$cap_half(integrating) + 1.0}]
-set cap_x(latch) [expr {$cap_x(integrating) + $cap_half(integrating) + 1.8 + $cap_half(latch)}]
+set cap_x(latch) [expr {$cap_x(integrating) + $cap_half(integrating) + 1.8 + $cap_half(latch)}] ;# TopMetal1 spacing 1.64 um
 set columns {{INP -0.5} {INN 0.5} {t1 0}}
 set taken {-0.5 0.5 0}
 
