@@ -51,7 +51,8 @@ Block diagram
    * - two_stage_comparator
      - 1
      - PMOS-input dynamic comparator with an integrating first stage, a latch and an SR latch
-       that holds the decision for the logic. It departs from the single StrongARM that the
+       that holds the decision for the logic. The input pair runs in weak inversion, and the
+       first stage is reset as soon as the latch has fired. It departs from the single StrongARM that the
        specification names, because a single PMOS StrongARM decided wrongly below about
        0.13 V of top-plate common mode.
    * - clearshuffle_logic
@@ -271,20 +272,25 @@ high supply:
 
 Every table row and plot below names its source:
 
-- "transistors, extracted array" is a bench of the whole converter or of the sampling
-  network, in which both cdac_side instances are the drawn array extracted with capacitance
-  only and the other blocks are their schematics. signoff labels these rows "schematic"
-  because the converter's configuration is of kind models, but its run folders hold the
-  extracted array.
-- "schematic" is a block bench of the bootstrap switch or the comparator.
+- "transistors, extracted array and switches" is a bench of the whole converter or of the
+  sampling network, in which both cdac_side instances and both bootstrap switches are their
+  drawn layouts extracted with capacitance only, and the comparator and the interface cells
+  are their schematics. The switches' extraction holds no junction of their isolated wells,
+  which Magic does not extract. signoff labels these rows "schematic", but their run
+  folders hold the extractions.
+- "transistors, extracted array" is the array's own bench, and "transistors, extracted
+  switch" the bootstrap switch's.
+- "schematic" is a block bench of the comparator.
 - "extracted layout" is the array's own configuration, which also judges its DRC with the
   kit's deck and its LVS.
 - "model" is the real-number model with parameters from block runs on the extracted array.
 - "RTL" and "routed netlist" are the logic's testbenches and its OpenROAD flow.
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the
-comparator noise is an estimate from .noise at the DC point of its integration phase, the
-worst of 0.5, 0.25 and 0 V common mode. A row marked "not run" has no figure in the run
+comparator noise is an estimate from .noise at the DC points of its integration phase, the
+worst of 0.5, 0.25 and 0 V common mode. It counts both stages, the latch's referred to the
+input through the first stage's gain at the decision, which a transient of the same bench
+measures. A row marked "not run" has no figure in the run
 named below, and stands in the project's pending list.
 
 .. include:: datasheet_results.rst
@@ -292,9 +298,13 @@ named below, and stands in the project's pending list.
 Layout
 ------
 
-Only the CDAC side is drawn so far, so the macro has no outline or pin placement yet. The
-array is 97.2 by 75.0 um, with the kit's cap_cmim cells in 16 by 8 slots, a ring of dummy
-cells on VSS, and the 35 drivers along its bottom edge.
+The CDAC side, the comparator and the bootstrap switch are drawn, each in its own cell, but
+the macro has no outline or pin placement yet. The array is 97.2 by 75.0 um, with the kit's
+cap_cmim cells in 16 by 8 slots, a ring of dummy cells on VSS, and the 35 drivers along its
+bottom edge. The switch is 63.9 by 32.4 um, with its sampling devices in an isolated p-well
+at the edge that faces the top plate. The comparator is 1261 um2. The converter's benches
+simulate the array and the switches from their extractions and the comparator from its
+schematic, whose drawing still takes 0.339 pJ a decision at tt against the 0.3 pJ row.
 
 .. figure:: cdac_side_layout.png
    :width: 600px
