@@ -46,51 +46,10 @@ Xloadn loadn outn vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save ck outp outn vdda i(vdda) acc xcmp.op xcmp.on
 tran 0.1n 8u 0 2n
-meas tran vsup find v(vdda) at=10n
-let half = vsup/2
-
-* DECISIONS
-* Every figure is preset to a failing value, so a failed measure cannot pass.
-let decision = vector(6)
-let energy = vector(6)
-let offset = vector(2)
-let s = 0
-while s < 2
-  let trip = 1
-  let tfound = s*4u + 3u
-  meas tran trip find v(acc) at=$&tfound
-  let offset[s] = trip*1e3
-  let c = 0
-  while c < 3
-    let start = s*4u + (13 + c)*250n
-    let rising = 1
-    let falling = 1
-    if c % 2 = 0
-      meas tran rising trig v(ck) val=$&half rise=1 td=$&start targ v(outp) val=$&half rise=1 td=$&start
-      meas tran falling trig v(ck) val=$&half rise=1 td=$&start targ v(outn) val=$&half fall=1 td=$&start
-    else
-      meas tran rising trig v(ck) val=$&half rise=1 td=$&start targ v(outn) val=$&half rise=1 td=$&start
-      meas tran falling trig v(ck) val=$&half rise=1 td=$&start targ v(outp) val=$&half fall=1 td=$&start
-    end
-    let decision[3*s + c] = max(rising, falling)*1e9
-    let charge = 1
-    let stop = start + 250n
-    meas tran charge integ i(vdda) from=$&start to=$&stop
-    let energy[3*s + c] = -charge*vsup*1e12
-    let c = c + 1
-  end
-  let s = s + 1
-end
-
-let worst = vecmax(decision)
-let most = vecmax(energy)
-let offset_high = offset[0]
-let offset_low = offset[1]
-echo "decision_ns = $&worst"
-echo "energy_pj = $&most"
-echo "offset_0v50_mv = $&offset_high"
-echo "offset_0v00_mv = $&offset_low"
+wrdata comparator_alone.txt v(ck) v(outp) v(outn) v(vdda) i(vdda) v(acc)
 .endc
 .end

@@ -121,11 +121,11 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - Two isolbox instances in the schematic, and the input range stated as at most VDDA -
        0.08 V.
      - Open. The drawn switch has both isolated wells (11.8 by 6 um and 4.76 by 6 um), and
-       the datasheet's operating conditions state the input range. With both isolboxes in
-       the schematic the switch rows hold at every corner, but signoff's LVS reads no
-       isolbox in a schematic, and the whole circuit with them has not yet run apart from
-       the wire estimates, so the schematic does not hold them yet
-       (``switch_isolated_wells`` in ``signoff/pending``).
+       the datasheet's operating conditions state the input range. The converter's benches
+       simulate the switch's extraction, but Magic does not extract the kit's isolbox and
+       signoff's LVS reads none in a schematic, so the wells' junctions are simulated
+       nowhere and DRC alone checks them (``switch_isolated_wells`` in
+       ``signoff/pending``, a tool item).
    * - R12
      - With VDDA at 1.32 V and the interface cells on a 1.08 V VDDD the comparator takes
        0.355 pJ a decision and 0.62 uA after deciding.
@@ -179,7 +179,12 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - medium
      - Every unit's bottom-plate track given the same length and neighbours, and D1 and D0
        sized to their shares.
-     - Open. It is built with the drawing of the comparator and the switches.
+     - Open. On a branch, every unit track runs the full height and D1 and D0 are cut to
+       their shares, and the extracted units agree within 0.027 %, with D3 to D0 within
+       0.29 % of their shares. It does not land yet, because ``model_sigma_inl_ratio``
+       would rise from 0.418 to 0.570: what shuffling cannot remove is mostly the sampling
+       switch's signal-dependent pedestal, which the gradient had hidden
+       (``cdac_unit_tracks`` in ``signoff/pending``).
    * - R18
      - A reset synchroniser clocked by the frame timer, while the timer is cleared by the
        synchronised reset, never releases, and a dead logic's outputs are known zeros that
