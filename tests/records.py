@@ -13,9 +13,16 @@ VDD = 1.2
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run_post(folder, *arguments):
-    """Runs a post script on a run folder as signoff does, with its figures and its output."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+def run_post(folder, *arguments, vdd=VDD, settings=None):
+    """Runs a post script on a run folder as signoff does, with its figures and its output.
+
+    settings adds variables to the script's environment, and a value of None removes one.
+    """
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    for name, value in (settings or {}).items():
+        environment.pop(name, None)
+        if value is not None:
+            environment[name] = value
     done = subprocess.run([sys.executable, *arguments], cwd=ROOT, env=environment, capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():

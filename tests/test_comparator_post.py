@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,11 +6,11 @@ import pytest
 
 import comparator
 import measure
+import records
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import analysis  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
 TRIPS = (1.5e-3, -0.5e-3, 2.5e-3)        # volts, the search results at 0.5, 0.25 and 0 V
@@ -24,15 +22,7 @@ DECISION = 2.0e-9                        # CLK rise to the stage 2 output fallin
 
 
 def run_post(folder, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    done = subprocess.run([sys.executable, "benches/comparator.py", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return done.returncode, figures, done.stdout + done.stderr
+    return records.run_post(folder, "benches/comparator.py", *arguments)
 
 
 def cycle_times(start):

@@ -1,29 +1,16 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+import records
+
 VDD = 1.32
 NAMES = ["time", "v(xcore.top_p)", "v(xcore.top_n)", "v(xcore.comp_clk_b)"]
 
 
 def run_post(folder, vref="1.0"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    environment.pop("SIGNOFF_VREF", None)
-    if vref is not None:
-        environment["SIGNOFF_VREF"] = vref
-    done = subprocess.run([sys.executable, "benches/droop.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return done.returncode, figures, done.stdout + done.stderr
+    return records.run_post(folder, "benches/droop.py", vdd=VDD, settings={"SIGNOFF_VREF": vref})
 
 
 def record(path, positive_drop, negative_drop, decisions=10, swapped=False):
