@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import power  # noqa: E402
 
-TRANSISTORS = "transistors, extracted array and switches"
+TRANSISTORS = "transistors, extracted array"
 SOURCES = {
     "ramp": TRANSISTORS,
     "function": TRANSISTORS,
@@ -24,20 +24,20 @@ SOURCES = {
     "power_ecg": TRANSISTORS,
     "settling": TRANSISTORS,
     "droop": TRANSISTORS,
-    "cdac": "transistors, extracted array",
+    "cdac": TRANSISTORS,
     "agreement": TRANSISTORS,
-    "bootstrap": "transistors, extracted switch",
+    "bootstrap": "schematic",
     "comparator": "schematic",
     "comparator_offset": "schematic",
-    "model": "model, parameters from block runs on the extracted array and switches",
+    "model": "model, parameters from block runs on the extracted array",
     "logic": "RTL",
     "logic_reset": "RTL",
     "flow": "routed netlist",
 }
 DRAWN = "extracted layout"          # every row of a configuration of kind analog
-WHOLE_CIRCUIT = "transistors with the extracted array and switches, whole-circuit run"
+WHOLE_CIRCUIT = "transistors with the extracted array, whole-circuit run"
 ROUTED = "routed netlist with gate-level activity, report_power at the typical Liberty"
-MODEL_AT_TT = "model, parameters from block runs on the extracted array and switches, tt with no mismatch sample"
+MODEL_AT_TT = "model, parameters from block runs on the extracted array, tt with no mismatch sample"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -433,7 +433,7 @@ def plot_ramp(folder, corners, path):
     upper.set_ylabel("code")
     upper.set_ylim(0, 1023)
     upper.legend(loc="upper left")
-    upper.set_title("16-point ramp on transistors, extracted array and switches")
+    upper.set_title("16-point ramp on transistors, extracted array")
     for bar in (-2, 2):
         lower.axhline(bar, color="red", linestyle=":", linewidth=0.8)
     lower.set_ylim(-2.5, 2.5)
@@ -464,7 +464,7 @@ def plot_power(folder, vdd, path):
         axis.set_ylabel(f"mean power ({unit})")
         axis.tick_params(axis="x", labelsize=7)
         axis.grid(axis="x", visible=False)
-    figure.suptitle("Power by supply at tt, 27 C, transistors with the extracted array and switches", fontsize=9)
+    figure.suptitle("Power by supply at tt, 27 C, transistors with the extracted array", fontsize=9)
     save(plt, figure, path)
 
 
@@ -616,7 +616,7 @@ def results_page(label, verdicts, specification, budgets, scales, macro, figures
     text += row_table("Specification rows", specification)
     text += row_table("Block budgets and bench checks", budgets)
     if scales:
-        text += list_table("Input full scale from the ramp's offset and gain fit, transistors, extracted array and switches",
+        text += list_table("Input full scale from the ramp's offset and gain fit, transistors, extracted array",
                            ["Corner", "Full scale (Vpp differential)"],
                            [[corner, f"{scale:.3f}"] for corner, scale in scales.items()], [20, 30])
     if macro:
@@ -666,7 +666,7 @@ def main(argv=None):
     plots = [
         ("datasheet_ramp.png", "The ramp plot",
          "Codes of the 16-point ramp at each corner against the ideal transfer, and the error left after the "
-         "offset and gain fit, on transistors with the extracted array and switches.",
+         "offset and gain fit, on transistors with the extracted array.",
          lambda path: scales.update(plot_ramp(args.converter, corners, path))),
         ("datasheet_power.png", "The power plot",
          "Mean power by supply at 250 kS/s and 2 kS/s at tt and 27 C, on transistors with the extracted "
@@ -674,11 +674,11 @@ def main(argv=None):
          lambda path: plot_power(args.converter, corners["tt"], path)),
         ("datasheet_inl.png", "The model's INL plot",
          "INL of one model seed with 1 % unit mismatch, with the five MSBs shuffled and with the units fixed "
-         f"(model, parameters from block runs on the extracted array and switches at {model.name}).",
+         f"(model, parameters from block runs on the extracted array at {model.name}).",
          lambda path: plot_inl(model, path)),
         ("datasheet_spectrum.png", "The model's spectrum plot",
          "Output spectrum of the model near Nyquist at 250 kS/s and -1 dBFS (model, parameters from block runs "
-         f"on the extracted array and switches at {model.name}).",
+         f"on the extracted array at {model.name}).",
          lambda path: plot_spectrum(model, path)),
     ]
     for name, title, caption, draw in plots:

@@ -272,15 +272,11 @@ high supply:
 
 Every table row and plot below names its source:
 
-- "transistors, extracted array and switches" is a bench of the whole converter or of the
-  sampling network, in which both cdac_side instances and both bootstrap switches are their
-  drawn layouts extracted with capacitance only, and the comparator and the interface cells
-  are their schematics. The switches' extraction holds no junction of their isolated wells,
-  which Magic does not extract. signoff labels these rows "schematic", but their run
-  folders hold the extractions.
-- "transistors, extracted array" is the array's own bench, and "transistors, extracted
-  switch" the bootstrap switch's.
-- "schematic" is a block bench of the comparator.
+- "transistors, extracted array" is a bench of the whole converter or of the sampling
+  network, in which both cdac_side instances are the drawn array extracted with capacitance
+  only and the other blocks are their schematics. signoff labels these rows "schematic",
+  but their run folders hold the extracted array.
+- "schematic" is a block bench of the bootstrap switch or the comparator.
 - "extracted layout" is the array's own configuration, which also judges its DRC with the
   kit's deck and its LVS.
 - "model" is the real-number model with parameters from block runs on the extracted array.
@@ -303,8 +299,10 @@ the macro has no outline or pin placement yet. The array is 97.2 by 75.0 um, wit
 cap_cmim cells in 16 by 8 slots, a ring of dummy cells on VSS, and the 35 drivers along its
 bottom edge. The switch is 63.9 by 32.4 um, with its sampling devices in an isolated p-well
 at the edge that faces the top plate. The comparator is 1261 um2. The converter's benches
-simulate the array and the switches from their extractions and the comparator from its
-schematic, whose drawing still takes 0.339 pJ a decision at tt against the 0.3 pJ row.
+simulate the array from its extraction and the switches and the comparator from their
+schematics. The switch's extraction raised its largest device voltage to 1.60 V at fast_hot
+against the 1.5 V row, and the comparator's drawing takes 0.339 pJ a decision at tt against
+the 0.3 pJ row.
 
 .. figure:: cdac_side_layout.png
    :width: 600px

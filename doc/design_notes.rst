@@ -158,6 +158,12 @@ Run time
   machine, the function run at tt took 9 min 0 s on the switch's schematic and 9 min 8 s
   on its extraction (31,279 and 31,731 time points), with 73 extracted capacitors in each
   switch against the schematic's two wire estimates.
+- **The drawn switch raised a device voltage above its row.** With the extraction in the
+  converter's configuration, the bootstrap bench read 1.599 V across a device at fast_hot
+  against the 1.5 V row, and 1.369 V at slow_cold, where the schematic gives 1.41 and
+  1.20 V (``make crossed-split`` of 1db5967). The on resistance and the leakage did not
+  move. The extraction's coupling raises some pair of nodes by about 0.18 V, which we have
+  not yet traced, so the converter's benches keep the switch's schematic.
 
 Bootstrap switch
 ----------------

@@ -121,11 +121,10 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - Two isolbox instances in the schematic, and the input range stated as at most VDDA -
        0.08 V.
      - Open. The drawn switch has both isolated wells (11.8 by 6 um and 4.76 by 6 um), and
-       the datasheet's operating conditions state the input range. The converter's benches
-       simulate the switch's extraction, but Magic does not extract the kit's isolbox and
-       signoff's LVS reads none in a schematic, so the wells' junctions are simulated
-       nowhere and DRC alone checks them (``switch_isolated_wells`` in
-       ``signoff/pending``, a tool item).
+       the datasheet's operating conditions state the input range. Magic does not extract
+       the kit's isolbox and signoff's LVS reads none in a schematic, so the wells'
+       junctions are simulated nowhere and DRC alone checks them
+       (``switch_isolated_wells`` in ``signoff/pending``, a tool item).
    * - R12
      - With VDDA at 1.32 V and the interface cells on a 1.08 V VDDD the comparator takes
        0.355 pJ a decision and 0.62 uA after deciding.

@@ -286,9 +286,11 @@ The cell is 63.9 by 32.4 um (2067 um2). `signoff/bootstrap_switch.toml` passes t
 deck, LVS and its own on-resistance row on the extraction (1.41 kOhm at tt, 1.84 kOhm at
 slow_cold and 1.33 kOhm at fast_hot, from a `signoff run` of that configuration while the
 layout was built), and LVS catches the planted fault_well_open. The converter's benches
-simulate this extraction, with capacitance only. Magic does not extract the kit's isolbox and
-signoff's LVS reads none in a schematic, so the isolated wells are checked by DRC alone and
-their junctions are simulated nowhere. `signoff/pending` keeps that item open.
+still simulate the switch's schematic with its wire estimates, because in the bootstrap
+bench this extraction raises the largest voltage across a device to 1.60 V at fast_hot,
+against the 1.5 V row (1.41 V on the schematic). Magic does not extract the kit's isolbox
+and signoff's LVS reads none in a schematic, so the isolated wells are checked by DRC alone
+and their junctions are simulated nowhere. `signoff/pending` keeps both items open.
 
 ![bootstrap_switch](doc/bootstrap_switch_layout.png)
 
