@@ -163,7 +163,9 @@ Run time
   against the 1.5 V row, and 1.369 V at slow_cold, where the schematic gives 1.41 and
   1.20 V (``make crossed-split`` of 1db5967). The on resistance and the leakage did not
   move. The extraction's coupling raises some pair of nodes by about 0.18 V, which we have
-  not yet traced, so the converter's benches keep the switch's schematic.
+  not yet traced, so the converter's benches keep the switch's schematic. In the same
+  configuration hold_droop read 0.600 LSB at fast_hot against 0.380 LSB on the schematic
+  (clean-clone ``.ci/run`` of 75a4ac1).
 
 Bootstrap switch
 ----------------
