@@ -185,8 +185,10 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
        their shares, and the extracted units agree within 0.027 %, with D3 to D0 within
        0.29 % of their shares. It does not land yet, because ``model_sigma_inl_ratio``
        would rise from 0.418 to 0.570: what shuffling cannot remove is mostly the sampling
-       switch's signal-dependent pedestal, which the gradient had hidden
-       (``cdac_unit_tracks`` in ``signoff/pending``).
+       switch's signal-dependent pedestal, which the gradient had hidden. On the same
+       branch the switch's sampling device is cut off from VIN before the boot capacitor's
+       bottom plate collapses, which gives a ratio of 0.328 at tt, and both land once the
+       drawn switch holds the new devices (``cdac_unit_tracks`` in ``signoff/pending``).
    * - R18
      - A reset synchroniser clocked by the frame timer, while the timer is cleared by the
        synchronised reset, never releases, and a dead logic's outputs are known zeros that
