@@ -164,8 +164,12 @@ Run time
   1.20 V (``make crossed-split`` of 1db5967). The on resistance and the leakage did not
   move. The extraction's coupling raises some pair of nodes by about 0.18 V, which we have
   not yet traced, so the converter's benches keep the switch's schematic. In the same
-  configuration hold_droop read 0.600 LSB at fast_hot against 0.380 LSB on the schematic
-  (clean-clone ``.ci/run`` of 75a4ac1).
+  configuration hold_droop read 0.600 LSB at fast_hot against 0.380 LSB on the schematic,
+  the model's shuffled sigma INL 0.389 LSB at tt against 0.146 LSB, and mismatch sample 3
+  at fast_hot a model SNDR of 48.95 dB, with its two sampling instants 1.93 ns apart
+  (clean-clone ``.ci/run`` of 75a4ac1). The planted fault_circuit, which patches the
+  switch's schematic, changed nothing that the extraction simulates. The extraction must be
+  understood before the converter uses it.
 
 Bootstrap switch
 ----------------

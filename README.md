@@ -371,7 +371,12 @@ and cdac decks, 38 min 6 s and 267 CPU minutes (one model characterisation in it
 step ceiling that the next commit takes back). A sixth, of eb9505d, passed in 49 min 50 s
 beside other simulations on the same machine. With the drawn comparator's and switch's
 configurations added, a run of e6f5218 took 56 min 1 s and 284 CPU minutes and failed on the
-wire estimates (see `signoff/pending`). The earlier clean-clone runs, with fewer
+wire estimates (see `signoff/pending`). A run of 39 min 1 s and 273 CPU minutes, of 45fe1e2,
+passed without them. A run of 75a4ac1, with the resized comparator and the drawn switch in
+the converter's benches, took 85 min 22 s beside other simulations and failed: the
+low-supply comparator bench ran out of its 30 minutes, and the drawn switch raised
+hold_droop and switch_device_voltage above their rows and moved the model's INL rows, so
+the switch's schematic is back in the converter and the comparator bench has 45 minutes. The earlier clean-clone runs, with fewer
 benches, took 29 min 50 s to 40 min 48 s. Every run since the logic's power and the model at
 speed came in is above our aim of 30 minutes, so `signoff/pending` keeps it as an open item.
 `doc/design_notes.rst` has what was tried.
