@@ -72,9 +72,25 @@ set num_threads=1
 * The pacing bounds the step while a decision is pending. Elsewhere a 5 ns ceiling gave offsets
 * within 5 uV of a 0.5 ns ceiling in two mismatch samples, in less time.
 tran 0.1n 21u 0 5n
-set wr_singlescale
-set wr_vecnames
-wrdata comparator.txt v(acc)
+
+let offset = vector(3)
+let s = 0
+while s < 3
+  let vtrip = 1
+  let tfound = s*7u + 6u
+  meas tran vtrip find v(acc) at=$&tfound
+  let offset[s] = vtrip*1e3
+  let s = s + 1
+end
+
+let shift = max(abs(offset[0] - offset[1]), max(abs(offset[1] - offset[2]), abs(offset[0] - offset[2])))
+let o0 = abs(offset[0])
+let o1 = abs(offset[1])
+let o2 = abs(offset[2])
+echo "offset_0v50_mv = $&o0"
+echo "offset_0v25_mv = $&o1"
+echo "offset_0v00_mv = $&o2"
+echo "offset_shift_mv = $&shift"
 .endc
 
 .end
