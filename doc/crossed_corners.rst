@@ -262,13 +262,9 @@ split is read in one table from one commit.
 Split-supply figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The switch's, settling and droop figures below come from ``CROSSED_JOBS=2 crossed/run.sh
-split`` on commit 670950c, with a clean tree for everything that was simulated, before the
-comparator was resized. The comparator's four columns come from ``CROSSED_JOBS=1
-crossed/run.sh split comparator`` on commit e972481, whose comparator is the resized one of
-the sign-off (its noise counts both stages). The settling and droop figures therefore hold
-the earlier comparator, and the droop bench then held it in reset. The bootstrap and
-comparator benches simulate the xschem schematics. The settling and droop benches hold the sampling network with
+Every figure below comes from ``CROSSED_JOBS=2 crossed/run.sh split`` on commit 670950c, with
+a clean tree for everything that was simulated. The bootstrap and comparator benches simulate
+the xschem schematics. The settling and droop benches hold the sampling network with
 cdac_side as its drawn layout, extracted with capacitance only, although ``signoff sim``
 labels every row "schematic". The switch energy is the VDDA energy of the bootstrap bench's
 switch over one 4 us frame, tracking included, and has no row. The supply check of the same
@@ -307,9 +303,9 @@ run read VDDD - VDDA of exactly +50 and -50 mV at the split corners and 0 mV at 
      - 0.0536
      - 0.0040
      - 0.0676
-     - 277.2
-     - 32.37
-     - 0.1066
+     - 324.6
+     - 6.918
+     - 0.1598
      - 0
    * - slow_cold_vddd_high
      - 1.764
@@ -318,9 +314,9 @@ run read VDDD - VDDA of exactly +50 and -50 mV at the split corners and 0 mV at 
      - 0.0538
      - 0.0044
      - 0.0676
-     - 277.1
-     - 32.37
-     - 0.1069
+     - 324.8
+     - 6.917
+     - 0.1600
      - 0
    * - slow_cold_vddd_low
      - 1.762
@@ -329,9 +325,9 @@ run read VDDD - VDDA of exactly +50 and -50 mV at the split corners and 0 mV at 
      - 0.0536
      - 0.0041
      - 0.0677
-     - 277.3
-     - 32.36
-     - 0.1063
+     - 324.3
+     - 6.919
+     - 0.1595
      - 0
    * - fast_hot, tied
      - 1.304
@@ -340,9 +336,9 @@ run read VDDD - VDDA of exactly +50 and -50 mV at the split corners and 0 mV at 
      - 0.1777
      - 0.1346
      - 0.3787
-     - 392.8
-     - 9.561
-     - 0.1891
+     - 439.6
+     - 1.877
+     - 0.2790
      - 0
    * - fast_hot_vddd_high
      - 1.304
@@ -351,9 +347,9 @@ run read VDDD - VDDA of exactly +50 and -50 mV at the split corners and 0 mV at 
      - 0.1746
      - 0.1374
      - 0.3786
-     - 392.6
-     - 9.567
-     - 0.1894
+     - 438.9
+     - 1.880
+     - 0.2787
      - 0
    * - fast_hot_vddd_low
      - 1.304
@@ -362,9 +358,9 @@ run read VDDD - VDDA of exactly +50 and -50 mV at the split corners and 0 mV at 
      - 0.1858
      - 0.1357
      - 0.3787
-     - 393.3
-     - 9.555
-     - 0.1887
+     - 440.4
+     - 1.876
+     - 0.2799
      - 0
 
 All 36 row figures at the split corners meet their rows, and so do the 18 of the tied twins.
@@ -372,13 +368,19 @@ A 50 mV split moves no row figure by more than 0.6 % of its limit against its ti
 largest changes are:
 
 - settling error at fast_hot, 0.137 LSB with VDDD high against 0.135 LSB tied (0.003 LSB)
-- comparator noise at fast_hot, 393.3 uV with VDDD low against 392.8 uV tied, 87 % of the
+- comparator energy at fast_hot, 0.2799 pJ with VDDD low against 0.2790 pJ tied, 93 % of the
+  row
+- comparator noise at fast_hot, 440.4 uV with VDDD low against 439.6 uV tied, 97.9 % of the
   row, the least margin of the set
-- comparator energy at fast_hot, 0.1894 pJ with VDDD high against 0.1891 pJ tied
 - switch energy at fast_hot, 0.186 pJ a frame with VDDD low against 0.178 pJ tied (4.5 %)
 
-Before the comparator was resized, its noise at fast_hot_vddd_low read 440.4 uV (first stage
-only) and its energy 0.2799 pJ.
+A comparator resized for the noise of both stages (branch comparator-resize, commit e972481)
+was run through the same split with ``CROSSED_JOBS=1 crossed/run.sh split comparator``. Its
+noise counts both stages. It read 277.2, 277.1 and 277.3 uV, 32.37 ns and 0.107 pJ at
+slow_cold tied, with VDDD high and with VDDD low, and 392.8, 392.6 and 393.3 uV, 9.56 ns and
+0.189 pJ at fast_hot, with no sequence error, so a 50 mV split moved none of its figures by
+more than 0.2 %. That comparator is not the one signed off, because one of its fast_hot
+mismatch samples failed the model's SNDR row.
 
 Note that the comparator bench's noise copy takes CLK from an ideal source at its bias point,
 so VDDD reaches the noise estimate only through the load buffers on its outputs. The bench

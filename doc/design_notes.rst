@@ -146,14 +146,16 @@ Run time
   of that work, so every other bench, the block runs of 25 model characterisations, the
   build and the faults would have to fit in the other 5. The item stays open in
   ``signoff/pending`` with its best time.
-- **The resized comparator lengthened the whole-circuit runs by a third to a half.** Its first stage
+- **The resized comparator of branch comparator-resize lengthened the whole-circuit runs by
+  a third to a half.** Its first stage
   now integrates for about 10 ns before the latch fires, against about 3 ns before, and the
   step guard held the step near 100 ps for all of it. The ramp at tt took 28,755 time
   points against 19,796, and the function run at tt 42,758 against 31,731. The guard's
   first window now opens only once a first-stage output has risen to 8 % of VDDA, a third
   of the way to the latch's threshold, because the integration before that is smooth. The
   ramp at tt then took 23,915 points with the same sixteen codes and no wrong decision
-  (``signoff sim`` of the integration branch, runs me_intramp and me_intramp_g).
+  (``signoff sim`` runs of that branch). The signed-off comparator keeps the guard as it
+  was, because the narrower window was not run with it.
 - **The drawn switch costs the whole-circuit runs little.** Side by side on the same
   machine, the function run at tt took 9 min 0 s on the switch's schematic and 9 min 8 s
   on its extraction (31,279 and 31,731 time points), with 73 extracted capacitors in each
@@ -164,10 +166,9 @@ Run time
   1.20 V (``make crossed-split`` of 1db5967). The on resistance and the leakage did not
   move. The extraction's coupling raises some pair of nodes by about 0.18 V, which we have
   not yet traced, so the converter's benches keep the switch's schematic. In the same
-  configuration hold_droop read 0.600 LSB at fast_hot against 0.380 LSB on the schematic,
-  the model's shuffled sigma INL 0.389 LSB at tt against 0.146 LSB, and mismatch sample 3
-  at fast_hot a model SNDR of 48.95 dB, with its two sampling instants 1.93 ns apart
-  (clean-clone ``.ci/run`` of 75a4ac1). The planted fault_circuit, which patches the
+  configuration hold_droop read 0.600 LSB at fast_hot against 0.380 LSB on the schematic
+  (clean-clone ``.ci/run`` of 75a4ac1 against that of d585a8e, both with the resized
+  comparator). The planted fault_circuit, which patches the
   switch's schematic, changed nothing that the extraction simulates. The extraction must be
   understood before the converter uses it.
 
@@ -629,3 +630,12 @@ Comparator resizing
   0.339 pJ a decision at tt and 0.483 pJ at fast_hot in its own bench, in which the SR
   latch changes state in every cycle, so the converter keeps the schematic until a denser
   floorplan with fewer channels is drawn.
+
+- **The resized comparator failed a mismatch sample at fast_hot, so it was taken back.** In
+  the clean-clone ``.ci/run`` of d585a8e the model's comparator deck read fast_hot mismatch
+  sample 3 at an offset of -3.67 mV at 0.5 and 0.25 V common mode but -23.2 mV at 0 V, and
+  the model SNDR of that sample fell to 49.2 dB against the 56 dB row (48.95 dB in the run
+  of 75a4ac1 before it). The offset rows hold five samples at tt only, so they did not see
+  it. The signed-off comparator is again the one before the resizing, and the resized one
+  stays on branch comparator-resize until the offset's fall at 0 V common mode is
+  understood.

@@ -102,9 +102,10 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
        takes the largest of five samples instead of 3 sigma.
      - medium
      - Signed offsets with the sigma statistic, and the shift judged at 3 sigma.
-     - Rows ``comparator_offset`` (sigma of the signed offsets) and
-       ``comparator_offset_shift`` (3 sigma), read by ``benches/comparator.py`` and tested
-       in ``tests/test_comparator_post.py``.
+     - Open. Signed offsets with a tested post script give a sigma of 2.72 mV at 0 V and a
+       shift of -1.24 to +1.87 mV at 3 sigma on the five samples, both met, and land
+       with R13 and R15 (``offset_signed`` in ``signoff/pending``). Until then
+       ``comparator_offset`` and ``comparator_offset_shift`` judge magnitudes.
    * - R10
      - power_ecg fitted offset and gain through four PPG frames and the ECG frame together.
        The ECG frame's leverage is 0.31, so an error of 2.9 LSB in it alone would pass the
@@ -142,9 +143,13 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - medium
      - The second stage's noise is referred through the first stage's gain at the decision
        and added.
-     - Row ``comparator_noise``, which now counts both stages, and the model's comparator
-       deck, which takes the total. The comparator was resized for it: its input pair
-       runs in weak inversion, and the first stage's gain at the decision is 5.9 to 12.4.
+     - Open. Measured with both stages the noise reads 634.5 uV at tt, 489.5 uV at
+       slow_cold and 892.5 uV at fast_hot against 450 uV, because the first stage's gain at
+       the decision is only 2.7 to 7.9. A comparator resized for it (branch
+       comparator-resize) met the noise, droop and offset rows, but one of its fast_hot
+       mismatch samples read an offset of -23.2 mV at 0 V common mode and a model SNDR of
+       49.2 dB, so it was taken back (``comparator_noise_two_stages`` in
+       ``signoff/pending``).
    * - R14
      - No wire load sits on any net between blocks, and nothing bounds the difference of
        the two top plates, 5 fF of which moves the mid-scale transition by 0.62 LSB.
@@ -160,10 +165,10 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
        0.33 nA in each decision is left out.
      - low
      - The droop bench clocks the comparator as a conversion does.
-     - Row ``hold_droop``, whose bench now clocks the comparator through ten decisions.
-       Clocked, the first comparator read 0.579 LSB at fast_hot, from the input pair's gate
-       current over the whole clock-high phase, so the comparator now turns its first
-       stage off once the latch has fired.
+     - Open. Clocked as in a conversion, the droop reads 0.579 LSB at fast_hot against
+       0.5, from the input pair's gate current over the whole clock-high phase. The
+       comparator's tail must turn off once it has decided before the bench lands
+       (``droop_clocked_comparator`` in ``signoff/pending``).
    * - R16
      - The model was compared with the transistors on held levels only, so the track
        bandwidth and the sampling instant's delay after TRACK_B never showed. The model
@@ -236,10 +241,10 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - They move into tested post scripts, or their decks get known-answer cases.
      - Partly built. Settling and D8 settling are read by tested post scripts
        (``benches/settling.py``, ``benches/d8.py``), and the D8 band crossing is
-       interpolated. The offset search, the noise integration and the droop's scaling are
-       read by ``benches/comparator.py`` and ``benches/droop.py``, and the switch's and the
-       comparator's own rows by ``benches/switch_alone.py`` and the deck
-       ``benches/comparator_alone.sp``, whose decision time and energy have no test yet.
+       interpolated. The switch's and the comparator's own rows are read by
+       ``benches/switch_alone.py`` and ``benches/comparator_alone.py``. The offset search,
+       the noise integration and the droop's scaling have tested post scripts on branch
+       comparator-resize, and move with R9, R13 and R15.
    * - R24
      - The comparator's sequence rows connect the plates through behavioural conductances,
        so the bench's source is not the real switch and array.

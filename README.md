@@ -27,7 +27,7 @@ SAR ADC with a reference ADC, section 5.3).
 |---|---|
 | bootstrap_switch | NMOS sampling switch whose gate a boot capacitor lifts by VDDA above the input during track |
 | cdac_side | 31 DEM units of four 4 Cu cells, D3 to D0 and a 1 Cu dummy, 512 Cu in all, with a cdac_driver inverter between VREF and VSS for each of the 35 groups |
-| two_stage_comparator | a dynamic integrating preamplifier with its input pair in weak inversion, driving a StrongARM latch, followed by an SR latch; the preamplifier resets as soon as the latch has fired |
+| two_stage_comparator | a dynamic integrating preamplifier driving a StrongARM latch, followed by an SR latch |
 | clearshuffle_logic | sequencer, SAR register, 15-bit PRBS and barrel shifter, each register group clocked through a kit clock gate only when it loads, co-simulated from SystemVerilog |
 
 The specification asks for a StrongARM comparator. The comparator is a two-stage dynamic
@@ -264,17 +264,15 @@ passes the kit's DRC deck, LVS and its D8 settling row at every corner.
 `layout/two_stage_comparator.tcl` draws the comparator (`make comparator-layout`). Its
 devices stand in two PMOS rows and one NMOS row, mirrored about the input pair's axis. The
 input pair is a common-centroid quad of 2.5 um fingers with a dummy at each end of both
-rows, the two integrating capacitors and the latch's two capacitors sit mirrored above the
-rows, and the clock drivers, the done gate and the tail device lie outside the mirrored
-core. Both inputs enter on the axis, and each column stands among its own net's stubs. The
-cell is 1261 um2 and extracts 195.7 fF of wiring. `signoff/comparator.toml` passes the kit's
-DRC deck, LVS against the schematic's devices and its decision-time row at every corner
-(24.5 ns at tt, 51.1 ns at slow_cold, 16.0 ns at fast_hot, from a `signoff run` of that
-configuration when this drawing was made), and LVS catches the planted fault_input_swapped. The
-converter's benches still simulate the comparator's schematic with its wire estimates,
-because the extraction takes 0.339 pJ a decision at tt and 0.483 pJ at fast_hot in the
-comparator's own bench, against the converter's 0.3 pJ row. `signoff/pending` keeps that
-item open.
+rows, the two integrating capacitors sit mirrored above the rows, and the clock drivers and
+tail device lie outside the mirrored core. Both inputs enter on the axis. The cell is 29.7
+by 44.5 um (1322 um2). `signoff/comparator.toml` passes the kit's DRC deck, LVS against the
+schematic's devices and its decision-time row at every corner (8.6 ns at tt, 18.2 ns at
+slow_cold, 5.5 ns at fast_hot, from a `signoff run` of that configuration while the layout
+was built), and LVS catches the planted fault_input_swapped. The converter's benches still
+simulate the comparator's schematic with its wire estimates, because this first layout
+extracts 253 fF of wiring and takes 0.57 pJ a decision at tt, against the converter's
+0.3 pJ row. `signoff/pending` keeps that item open.
 
 ![two_stage_comparator](doc/two_stage_comparator_layout.png)
 
