@@ -372,9 +372,11 @@ configurations added, a run of e6f5218 took 56 min 1 s and 284 CPU minutes and f
 wire estimates (see `signoff/pending`). A run of 39 min 1 s and 273 CPU minutes, of 45fe1e2,
 passed without them. A run of 75a4ac1, with the resized comparator and the drawn switch in
 the converter's benches, took 85 min 22 s beside other simulations and failed: the
-low-supply comparator bench ran out of its 30 minutes, and the drawn switch raised
-hold_droop and switch_device_voltage above their rows and moved the model's INL rows, so
-the switch's schematic is back in the converter and the comparator bench has 45 minutes. The earlier clean-clone runs, with fewer
+low-supply bench of the resized comparator ran out of its 30 minutes, the drawn switch
+raised hold_droop and switch_device_voltage above their rows, and a fast_hot mismatch sample
+of the resized comparator failed the model's SNDR row. A run of d585a8e, with the switch's
+schematic back, failed on that sample again, so the comparator before the resizing is back
+as well. The earlier clean-clone runs, with fewer
 benches, took 29 min 50 s to 40 min 48 s. Every run since the logic's power and the model at
 speed came in is above our aim of 30 minutes, so `signoff/pending` keeps it as an open item.
 `doc/design_notes.rst` has what was tried.
