@@ -581,6 +581,9 @@ Split supply
 Comparator resizing
 -------------------
 
+The notes below are about the resized comparator of branch comparator-resize, which is not
+signed off (see the last of them).
+
 - **Counted with both stages, the noise missed because the first stage's gain was low.**
   The 0.5/0.5 um tail ran the input pair out of weak inversion, so the first stage reached
   the latch's threshold with a gain of only 2.7 to 7.9. In weak inversion the gain at the
