@@ -1,12 +1,6 @@
 .include ../spice/clearshuffle_macro.spice
 .include ../spice/clearshuffle_sar.spice
 
-* SOLVER
-* Every node gets 100 TOhm to ground, a few pA in all against nW supplies. Without it, a
-* mismatch sample of the ramp with the wire estimates stopped with "timestep too small"
-* while its latch regenerated.
-.options rshunt=1e14
-
 * SUPPLIES
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddd vddd 0 pwl(0 0 1u {vdd})

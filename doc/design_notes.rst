@@ -420,12 +420,17 @@ Layout
   A 1 TOhm or a 100 TOhm shunt from every node to ground (``rshunt``), or 100 pF on VREF,
   each carried the run through. Because three unrelated changes all did, the shunt may
   only move the run off an unlucky trajectory, and a later change can stop another run in
-  the same way. The whole-circuit benches now set ``rshunt`` to 1e14, and
+  the same way. The whole-circuit benches set ``rshunt`` to 1e14, and
   the wire estimates are back. With them, the ramp at tt and its five mismatch samples ran
   to the end (``signoff sim`` of the commit that brought them back, 2b07422), with no wrong decision at tt, none in the
   samples that their comparator offsets leave unexplained, and code errors of 0.004 to
   0.931 LSB. The function run at tt on the drawn switch ran to the end as well. A shunt of 100 TOhm on each of about 650 nodes draws under 10 pA,
   against the 9 nW of the ECG mode.
+- **The shunt did not end the stops, so the wire estimates are out again.** In the
+  clean-clone ``.ci/run`` of 208b593, with the estimates and the shunt, every ramp ran to
+  the end, but the function run at fast_hot stopped at 84.5 us with the same signature (a
+  step of 6.25e-20 s, node vref). The estimates and the shunt are taken out until the
+  mechanism is found.
 - **The kit's Magic isolbox broke the rules and went unseen by its LVS deck.** Its nBuLay
   overlap was 0.365 um against the 0.62 um of nmosi.d, so the ring is widened inward to
   0.65 um, and it draws neither the diode recognition layer nor the isolbox text that the

@@ -156,10 +156,11 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - medium
      - Estimated wire loads on every net between blocks, and a 0.8 fF budget on the
        difference.
-     - Every net between blocks in ``spice/clearshuffle_sar.spice`` carries its estimated
-       wire load, and every whole-circuit row runs with them. The own row
-       top_plate_difference holds the model bench's difference of the two top-plate
-       capacitances at 0.8 fF at every corner.
+     - Partly built. The own row top_plate_difference holds the model bench's difference
+       of the two top-plate capacitances at 0.8 fF at every corner. The wire estimates
+       stopped the ramp's mismatch sample 1 with "timestep too small", and with a shunt on
+       every node the function run at fast_hot, so they are open (``wire_loads`` in
+       ``signoff/pending``).
    * - R15
      - The droop bench holds the comparator in reset, so the input pair's gate current of
        0.33 nA in each decision is left out.

@@ -99,87 +99,4 @@ xinv_ln3 lsb_n3 LNB3 VDDD VSS sg13g2_inv_1
 xinv_ln2 lsb_n2 LNB2 VDDD VSS sg13g2_inv_1
 xinv_ln1 lsb_n1 LNB1 VDDD VSS sg13g2_inv_1
 xinv_ln0 lsb_n0 LNB0 VDDD VSS sg13g2_inv_1
-
-* WIRE LOADS
-* Estimates until the core is drawn, at about 0.1 fF/um for a minimum-width Metal2 to Metal4
-* line between neighbours. The top plates run about 40 um from the array's strap to the switch
-* drain and the comparator input, the switch and comparator controls about 20 to 30 um from
-* the interface row, and each bottom-plate control about 20 um from its inverter to its driver.
-Cw_top_p top_p VSS 4f
-Cw_top_n top_n VSS 4f
-Cw_track_p track_p VSS 2f
-Cw_track_n track_n VSS 2f
-Cw_comp_clk comp_clk_b VSS 3f
-Cw_decision_p decision_p VSS 2f
-Cw_decision_n decision_n VSS 2f
-Cw_unit_p0 unit_p0 VSS 2f
-Cw_unit_p1 unit_p1 VSS 2f
-Cw_unit_p2 unit_p2 VSS 2f
-Cw_unit_p3 unit_p3 VSS 2f
-Cw_unit_p4 unit_p4 VSS 2f
-Cw_unit_p5 unit_p5 VSS 2f
-Cw_unit_p6 unit_p6 VSS 2f
-Cw_unit_p7 unit_p7 VSS 2f
-Cw_unit_p8 unit_p8 VSS 2f
-Cw_unit_p9 unit_p9 VSS 2f
-Cw_unit_p10 unit_p10 VSS 2f
-Cw_unit_p11 unit_p11 VSS 2f
-Cw_unit_p12 unit_p12 VSS 2f
-Cw_unit_p13 unit_p13 VSS 2f
-Cw_unit_p14 unit_p14 VSS 2f
-Cw_unit_p15 unit_p15 VSS 2f
-Cw_unit_p16 unit_p16 VSS 2f
-Cw_unit_p17 unit_p17 VSS 2f
-Cw_unit_p18 unit_p18 VSS 2f
-Cw_unit_p19 unit_p19 VSS 2f
-Cw_unit_p20 unit_p20 VSS 2f
-Cw_unit_p21 unit_p21 VSS 2f
-Cw_unit_p22 unit_p22 VSS 2f
-Cw_unit_p23 unit_p23 VSS 2f
-Cw_unit_p24 unit_p24 VSS 2f
-Cw_unit_p25 unit_p25 VSS 2f
-Cw_unit_p26 unit_p26 VSS 2f
-Cw_unit_p27 unit_p27 VSS 2f
-Cw_unit_p28 unit_p28 VSS 2f
-Cw_unit_p29 unit_p29 VSS 2f
-Cw_unit_p30 unit_p30 VSS 2f
-Cw_lsb_p3 lsb_p3 VSS 2f
-Cw_lsb_p2 lsb_p2 VSS 2f
-Cw_lsb_p1 lsb_p1 VSS 2f
-Cw_lsb_p0 lsb_p0 VSS 2f
-Cw_unit_n0 unit_n0 VSS 2f
-Cw_unit_n1 unit_n1 VSS 2f
-Cw_unit_n2 unit_n2 VSS 2f
-Cw_unit_n3 unit_n3 VSS 2f
-Cw_unit_n4 unit_n4 VSS 2f
-Cw_unit_n5 unit_n5 VSS 2f
-Cw_unit_n6 unit_n6 VSS 2f
-Cw_unit_n7 unit_n7 VSS 2f
-Cw_unit_n8 unit_n8 VSS 2f
-Cw_unit_n9 unit_n9 VSS 2f
-Cw_unit_n10 unit_n10 VSS 2f
-Cw_unit_n11 unit_n11 VSS 2f
-Cw_unit_n12 unit_n12 VSS 2f
-Cw_unit_n13 unit_n13 VSS 2f
-Cw_unit_n14 unit_n14 VSS 2f
-Cw_unit_n15 unit_n15 VSS 2f
-Cw_unit_n16 unit_n16 VSS 2f
-Cw_unit_n17 unit_n17 VSS 2f
-Cw_unit_n18 unit_n18 VSS 2f
-Cw_unit_n19 unit_n19 VSS 2f
-Cw_unit_n20 unit_n20 VSS 2f
-Cw_unit_n21 unit_n21 VSS 2f
-Cw_unit_n22 unit_n22 VSS 2f
-Cw_unit_n23 unit_n23 VSS 2f
-Cw_unit_n24 unit_n24 VSS 2f
-Cw_unit_n25 unit_n25 VSS 2f
-Cw_unit_n26 unit_n26 VSS 2f
-Cw_unit_n27 unit_n27 VSS 2f
-Cw_unit_n28 unit_n28 VSS 2f
-Cw_unit_n29 unit_n29 VSS 2f
-Cw_unit_n30 unit_n30 VSS 2f
-Cw_lsb_n3 lsb_n3 VSS 2f
-Cw_lsb_n2 lsb_n2 VSS 2f
-Cw_lsb_n1 lsb_n1 VSS 2f
-Cw_lsb_n0 lsb_n0 VSS 2f
 .ends clearshuffle_sar

@@ -35,13 +35,13 @@ design instead, an integrating PMOS first stage driving a StrongARM latch, becau
 PMOS StrongARM decided wrongly once the top-plate common mode fell below about 0.13 V
 (doc/design_notes.rst, Comparator).
 
-Every net between blocks in `spice/clearshuffle_sar.spice` carries an estimated wire load:
+The nets between blocks in `spice/clearshuffle_sar.spice` carry no wire estimates yet. With
 4 fF on each top plate, 2 to 3 fF on the switch and comparator controls and 2 fF on each
-bottom-plate control. The whole-circuit benches give every node a 100 TOhm shunt, without
-which a ramp mismatch sample stopped with "timestep too small" (doc/design_notes.rst,
-Layout). The own row top_plate_difference holds the difference of the two top-plate
-capacitances, from the model bench's block runs, at 0.8 fF, which moves the mid-scale
-transition by 0.1 LSB.
+bottom-plate control, the ramp's mismatch sample 1 stopped with "timestep too small" at
+30.3 us, and with a 100 TOhm shunt on every node the function run at fast_hot stopped the
+same way at 84.5 us, so `signoff/pending` keeps the estimates open. The own row top_plate_difference
+holds the difference of the two top-plate capacitances, from the model bench's block runs,
+at 0.8 fF, which moves the mid-scale transition by 0.1 LSB.
 
 The macro holds no feedback amplifier and no self-biased block, so no stability or
 start-up row applies. The comparator's two stages are clocked and draw current only
