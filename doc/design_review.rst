@@ -134,9 +134,8 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
        crossing.
      - ``make crossed-split`` runs the comparator and sampling-network benches with VDDD 50 mV
        above and below VDDA at slow_cold and fast_hot, checks the VDDD that each deck took,
-       and ``doc/crossed_corners.rst`` records every figure, all met. The settling and droop
-       figures there still hold the comparator before its resizing (``split_supply`` in
-       ``signoff/pending``).
+       and ``doc/crossed_corners.rst`` records every figure, all met, on the signed-off
+       comparator and switch.
    * - R13
      - The comparator noise is read at the first stage's outputs only. The second stage
        adds an estimated 0.1 to 0.4 mV referred to the input, against a row met by 2 %.
