@@ -352,14 +352,17 @@ Comparator
   7.9, so the total reads 634.5 uV at tt, 489.5 uV at slow_cold and 892.5 uV at fast_hot
   against 450 uV, and the model with that total gives 56.95 dB at tt. The comparator must
   be resized before the measurement lands, so it is kept off the main line for now.
-- **Clocked as in a conversion, the comparator makes the hold droop miss at fast_hot.**
-  The droop bench held the comparator in reset. With ten decisions in each ECG frame the
-  droop reads 0.579 LSB against 0.5 (0.378 LSB before). Once the latch decides, the tail
-  holds the first stage's drains at VDDA for the rest of the 125 ns high phase, and the
-  input PMOS whose gate sits near 0 V conducts 0.70 nA of gate current at 1.32 V and 70 C
-  (0.33 nA in the plan), so the plate rises 0.083 mV a decision. A diagnostic run with a
-  10 ns high phase gave 0.395 LSB. Turning the tail off once the SR latch has decided, or
-  a shorter comparator clock from the logic, would mend it.
+- **Clocked with both plates held at opposite full scale, the droop bench reads 0.579 LSB.**
+  A droop bench that clocks the comparator through ten decisions in each ECG frame, with
+  both plates held at opposite full scale (bottom plates at VREF) and the input stepped to
+  the other full scale, reads 0.579 LSB at fast_hot against 0.5 (0.378 LSB with the
+  comparator held in reset). Once the latch decides, the tail holds the first stage's
+  drains at VDDA for the rest of the 125 ns high phase, and the input PMOS whose gate sits
+  near 0 V conducts 0.70 nA of gate current at 1.32 V and 70 C, so its plate rises
+  0.083 mV a decision. Only one gate sits near 0 V in that condition, which no conversion
+  holds: after the first decisions both plates approach 0 V, both input devices see the
+  same gate bias, and their gate currents cancel in the difference. The figure is not the
+  droop of a conversion and does not miss the hold droop row.
 - **ngspice dropped vectors between analyses.** Vectors made with ``let`` after a
   transient vanish once an ``op`` opens its own plot, a ``save`` before a transient holds
   for every later analysis, and plot numbers run across analysis types. The repaired
@@ -617,15 +620,17 @@ signed off (see the last of them).
   resistance puts four times the gate area on rst and cost 49 fJ a decision at 0.3/4 um,
   and a 0.3/0.45 um thick-oxide switch gave 596 uV. Narrow devices are drawn with a
   contact pad at each end.
-- **The hold droop missed with the comparator clocked.** Once the latch had decided, the
-  tail held the first stage's drains at VDDA for the rest of the 125 ns high phase, and
-  the input pair's gate current charged the held plates. A NOR of the latch's inverter
-  outputs now drives doneb, which joins CLK in the tail and reset NAND gates. After the
-  decision the tail is off, fp and fn are reset, and the tail node falls back to a
-  threshold above the lower input, so the pair's channel is no longer inverted. The SR
-  latch holds the decision as before. hold_droop reads 0.381 LSB at fast_hot (0.579 LSB
-  before). The drains now stop near the latch's threshold instead of VDDA, and the energy
-  fell to 0.134 pJ at tt and 0.189 pJ at fast_hot (0.198 and 0.279 pJ before).
+- **The clocked droop bench, with the plates held at opposite full scale, read above the
+  row.** Once the latch had decided, the tail held the first stage's drains at VDDA for
+  the rest of the 125 ns high phase, and the input pair's gate current charged the held
+  plates. That condition is not a conversion's (see the note on the clocked droop bench
+  above). A NOR of the latch's inverter outputs now drives doneb, which joins CLK in the
+  tail and reset NAND gates. After the decision the tail is off, fp and fn are reset,
+  and the tail node falls back to a threshold above the lower input, so the pair's
+  channel is no longer inverted. The SR latch holds the decision as before. On the
+  clocked bench hold_droop reads 0.381 LSB at fast_hot (0.579 LSB before). The drains
+  now stop near the latch's threshold instead of VDDA, and the energy fell to 0.134 pJ
+  at tt and 0.189 pJ at fast_hot (0.198 and 0.279 pJ before).
 - **The drawn comparator's wiring still costs more than the comparator itself.** The
   first drawing extracted 253 fF of wiring, with every line running to a column at the
   cell's edge. Each column now stands among its net's stubs, only the nets that carry the

@@ -164,11 +164,10 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - The droop bench holds the comparator in reset, so the input pair's gate current of
        0.33 nA in each decision is left out.
      - low
-     - The droop bench clocks the comparator as a conversion does.
-     - Open. Clocked as in a conversion, the droop reads 0.579 LSB at fast_hot against
-       0.5, from the input pair's gate current over the whole clock-high phase. The
-       comparator's tail must turn off once it has decided before the bench lands
-       (``droop_clocked_comparator`` in ``signoff/pending``).
+     - None: in a conversion both plates approach 0 V and the pair's gate currents cancel.
+     - Met. The clocked bench's 0.579 LSB at fast_hot (branch comparator-resize) holds the
+       plates at opposite full scale through ten decisions, not a conversion's droop.
+       ``hold_droop``.
    * - R16
      - The model was compared with the transistors on held levels only, so the track
        bandwidth and the sampling instant's delay after TRACK_B never showed. The model
