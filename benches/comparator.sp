@@ -95,7 +95,10 @@ XCcn seqn inn cap_cmim w=36.5u l=36.5u
 * latch close to its trip point then hangs at the balanced point. A 1 GHz sine current into a dummy
 * node holds the step near 30 ps while CLK is high and the latch has not decided. A current keeps
 * the node continuous where the window opens and closes, and a voltage source there stopped the run.
-Bpace 0 pace I = (v(ck) > {vdd/2}) * (abs(v(xcmp.op) - v(xcmp.on)) < {vdd/2}) * 1m * sin(2*pi*1G*time)
+* It paces again while CLK is low and op/on are still precharging, because long steps there
+* flipped the SR latch that holds the decision.
+Bpace 0 pace I = ((v(ck) > {vdd/2}) * (abs(v(xcmp.op) - v(xcmp.on)) < {vdd/2})
++ + (v(ck) < {vdd/2}) * (abs(v(xcmp.op) - v(xcmp.on)) > {0.05*vdd})) * 1m * sin(2*pi*1G*time)
 Cpace pace 0 1p
 Rpace pace 0 1k
 
@@ -120,6 +123,18 @@ Xnz inpnz nzcm cknz outpnz outnnz vnzs 0 two_stage_comparator
 Xloadpnz loadpnz outpnz vddd 0 sg13g2_buf_1
 Xloadnnz loadnnz outnnz vddd 0 sg13g2_buf_1
 
+* STAGE 2 NOISE COPY
+* CLK high, and fp/fn held at the threshold of the latch's input devices, which leaves the latch
+* at its balance point. Ideal sources on the copy's inner nodes are needed to hold that level.
+Vnzck2 cknz2 0 {vdd}
+Vnzcm2 nzcm2 0 dc 0.5
+Xnz2 nzcm2 nzcm2 cknz2 outpnz2 outnnz2 vnzs 0 two_stage_comparator
+Xloadpnz2 loadpnz2 outpnz2 vddd 0 sg13g2_buf_1
+Xloadnnz2 loadnnz2 outnnz2 vddd 0 sg13g2_buf_1
+Vnzf nzf 0 dc 0.3
+Vnzfp xnz2.fp nzf dc 0 ac 1
+Vnzfn xnz2.fn nzf dc 0
+
 .options method=gear reltol=1e-4
 
 .control
@@ -128,25 +143,23 @@ set num_threads=1
 * TRANSIENT
 * The pacing bounds the step while a decision is pending. Elsewhere a 5 ns ceiling gave the same
 * decision time and energy and offsets within 5 uV of a 0.5 ns ceiling, in 40 % less time.
+save all @n.xcmp.xmnp.nsg13_lv_nmos[vth] @n.xcmp.xmnn.nsg13_lv_nmos[vth]
 tran 0.1n 40.5u 0 5n
+let vth_p = @n.xcmp.xmnp.nsg13_lv_nmos[vth]
+let vth_n = @n.xcmp.xmnn.nsg13_lv_nmos[vth]
+set wr_singlescale
+set wr_vecnames
+wrdata comparator.txt v(ck) v(acc) v(inp) v(inn) v(xcmp.fp) v(xcmp.fn) vth_p vth_n v(lcm)
+unset wr_vecnames
 meas tran vsup find v(vdda) at=10n
 let half = vsup/2
-let threequarter = 0.75*vsup
 
-let offset = vector(3)
 let decision = vector(3)
 let energy = vector(3)
-let tint = vector(3)
 * Every measured vector is preset first, so a failed measure cannot pass on the previous
 * segment's value.
 let s = 0
 while s < 3
-  * trip point after the search
-  let vtrip = 1
-  let tfound = s*7u + 6u
-  meas tran vtrip find v(acc) at=$&tfound
-  let offset[s] = vtrip*1e3
-
   * cycle 25 decides +0.49 mV, cycle 26 decides -0.49 mV
   let dplus1 = 1
   let dplus2 = 1
@@ -166,38 +179,13 @@ while s < 3
   let tto = tfrom + 500n
   meas tran charge integ i(vdda) from=$&tfrom to=$&tto
   let energy[s] = -charge*vsup/2*1e12
-
-  * integration time, CLK rise to the first stage 2 output leaving VDDA by a quarter supply
-  let tlatch = 1
-  meas tran tlatch trig v(ck) val=$&half rise=1 td=$&tplus targ v(lcm) val=$&threequarter fall=1 td=$&tplus
-  let tint[s] = tlatch
   let s = s + 1
 end
 
-let shift = max(abs(offset[0] - offset[1]), max(abs(offset[1] - offset[2]), abs(offset[0] - offset[2])))
-let o0 = abs(offset[0])
-let o1 = abs(offset[1])
-let o2 = abs(offset[2])
-echo "offset_0v50_mv = $&o0"
-echo "offset_0v25_mv = $&o1"
-echo "offset_0v00_mv = $&o2"
-echo "offset_shift_mv = $&shift"
 let dworst = vecmax(decision)
 let eworst = vecmax(energy)
 echo "decision_ns = $&dworst"
 echo "energy_pj = $&eworst"
-let t0 = tint[0]*1e9
-let t1 = tint[1]*1e9
-let t2 = tint[2]*1e9
-echo "tint_0v50_ns = $&t0"
-echo "tint_0v25_ns = $&t1"
-echo "tint_0v00_ns = $&t2"
-let ta = tint[0]
-let tb = tint[1]
-let tc = tint[2]
-set tinta = "$&ta"
-set tintb = "$&tb"
-set tintc = "$&tc"
 
 * SAR SEQUENCE
 * Six segments of 13 cycles from cycle 84, the first cycle of each only samples. compose reads a
@@ -261,39 +249,48 @@ let ckshare = ckbias/$vsupply
 echo "noise_clk_share = $&ckshare"
 alter vnzck dc=$&ckbias
 
-* NOISE ESTIMATE
-* ngspice has no periodic noise analysis, so this is an estimate. The input-referred density of the
-* noise copy is weighted with sinc^2(f*tint), the response of an integrator over tint, whose noise
-* bandwidth is 1/(2*tint).
+* STAGE 1 SPECTRA
+* input-referred density at fp/fn, one file for each common mode
 noise v(xnz.fp, xnz.fn) vnzp dec 20 1k 100G
 setplot noise1
-let x = pi*frequency*$tinta
-let vn2 = integ(inoise_spectrum^2 * (sin(x)/x)^2)
-let vn = sqrt(vn2[length(vn2) - 1])*1e6
-set n0 = "$&vn"
+wrdata noise_first_0v50.txt inoise_spectrum
 
 alter vnzcm dc=0.25
 noise v(xnz.fp, xnz.fn) vnzp dec 20 1k 100G
 setplot noise3
-let x = pi*frequency*$tintb
-let vn2 = integ(inoise_spectrum^2 * (sin(x)/x)^2)
-let vn = sqrt(vn2[length(vn2) - 1])*1e6
-set n1 = "$&vn"
+wrdata noise_first_0v25.txt inoise_spectrum
 
 alter vnzcm dc=0
 noise v(xnz.fp, xnz.fn) vnzp dec 20 1k 100G
 setplot noise5
-let x = pi*frequency*$tintc
-let vn2 = integ(inoise_spectrum^2 * (sin(x)/x)^2)
-let vn = sqrt(vn2[length(vn2) - 1])*1e6
-set n2 = "$&vn"
+wrdata noise_first_0v00.txt inoise_spectrum
 
-let nworst = max(max($n0, $n1), $n2)
-echo "note: noise_* are estimates from .noise at an integration-phase DC bias"
-echo "noise_0v50_uv = $n0"
-echo "noise_0v25_uv = $n1"
-echo "noise_0v00_uv = $n2"
-echo "noise_worst_uv = $&nworst"
+* STAGE 2 BIAS
+* fp/fn follow the input devices' threshold, which moves a little with their drain voltage.
+* Each op opens a plot of its own, so the level is carried in a variable.
+set level = 0.3
+repeat 3
+  alter vnzf dc=$level
+  op
+  let threshold = (@n.xnz2.xmnp.nsg13_lv_nmos[vth] + @n.xnz2.xmnn.nsg13_lv_nmos[vth])/2
+  set level = "$&threshold"
+end
+alter vnzf dc=$level
+op
+* Mismatch moves the balance point by some 10 mV, while a latched copy sits a supply apart.
+let imbalance = abs(v(xnz2.op) - v(xnz2.on))
+if imbalance > 0.1*$vsupply
+  echo "error: the stage 2 noise copy latched, op and on are $&imbalance V apart"
+  quit 1
+end
+let balance = v(xnz2.op)
+echo "stage 2 noise bias: fp/fn at $level V, op at $&balance V"
+
+* STAGE 2 SPECTRUM
+* input-referred density at the latch's inputs, the differential voltage on fp/fn
+noise v(xnz2.op, xnz2.on) vnzfp dec 20 1k 100G
+setplot previous
+wrdata noise_second.txt inoise_spectrum
 .endc
 
 .end

@@ -52,7 +52,10 @@ XCcn 0 inn cap_cmim w=36.5u l=36.5u
 * latch close to its trip point then hangs at the balanced point. A 1 GHz sine current into a dummy
 * node holds the step near 30 ps while CLK is high and the latch has not decided. A current keeps
 * the node continuous where the window opens and closes, and a voltage source there stopped the run.
-Bpace 0 pace I = (v(ck) > {vdd/2}) * (abs(v(xcmp.op) - v(xcmp.on)) < {vdd/2}) * 1m * sin(2*pi*1G*time)
+* It paces again while CLK is low and op/on are still precharging, because long steps there
+* flipped the SR latch that holds the decision.
+Bpace 0 pace I = ((v(ck) > {vdd/2}) * (abs(v(xcmp.op) - v(xcmp.on)) < {vdd/2})
++ + (v(ck) < {vdd/2}) * (abs(v(xcmp.op) - v(xcmp.on)) > {0.05*vdd})) * 1m * sin(2*pi*1G*time)
 Cpace pace 0 1p
 Rpace pace 0 1k
 
@@ -72,25 +75,9 @@ set num_threads=1
 * The pacing bounds the step while a decision is pending. Elsewhere a 5 ns ceiling gave offsets
 * within 5 uV of a 0.5 ns ceiling in two mismatch samples, in less time.
 tran 0.1n 21u 0 5n
-
-let offset = vector(3)
-let s = 0
-while s < 3
-  let vtrip = 1
-  let tfound = s*7u + 6u
-  meas tran vtrip find v(acc) at=$&tfound
-  let offset[s] = vtrip*1e3
-  let s = s + 1
-end
-
-let shift = max(abs(offset[0] - offset[1]), max(abs(offset[1] - offset[2]), abs(offset[0] - offset[2])))
-let o0 = abs(offset[0])
-let o1 = abs(offset[1])
-let o2 = abs(offset[2])
-echo "offset_0v50_mv = $&o0"
-echo "offset_0v25_mv = $&o1"
-echo "offset_0v00_mv = $&o2"
-echo "offset_shift_mv = $&shift"
+set wr_singlescale
+set wr_vecnames
+wrdata comparator.txt v(acc)
 .endc
 
 .end

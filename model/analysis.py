@@ -6,6 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import comparator as comparator_bench
+import measure
+
 BITS = 10
 CODES = 1 << BITS
 CHARGE_STEP = 5e-6 * 11e-9          # C, one pulse of the CDAC deck's charge sources
@@ -14,6 +18,9 @@ COMPARATOR_KNOTS = (0.0, 0.25, 0.5)   # V, common modes of the comparator tables
 PARASITIC_KNOTS = (0.0, 0.25, 0.5, 0.75, 1.0)
 LEAKAGE_KNOTS = (0.0, 0.25, 0.5, 0.75, 1.0)
 GROUP_NAMES = [f"u{k}" for k in range(31)] + ["d3", "d2", "d1", "d0"]
+NOISE_SEGMENT = 3.5e-6              # s, one common mode of the noise deck's transient
+NOISE_OVERDRIVE_CYCLES = (10, 11, 12, 13)
+NOISE_TIMING_CYCLE = 11
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -187,6 +194,33 @@ def comparator_parameters(transient_log, noise_log, spectra_folder):
         integration[volts] = tint
         noises[volts] = noise_estimate(Path(spectra_folder) / f"noise_{knot_name(volts)}.txt", tint)
     return {"offset": offsets, "noise": noises, "integration": integration}
+
+
+def two_stage_noise(first, noise_log, folder):
+    """Input noise of both stages in V rms at each common mode, and the first stage's gain
+    and the second stage's input-referred share of it.
+
+    first holds the first stage's noise by common mode. The second stage's density at fp/fn
+    is integrated over the window from the threshold to the decision and referred to the
+    input through the first stage's gain at the decision, both read from the noise deck's
+    transient exactly as the comparator bench reads them.
+    """
+    vdd = single(read_readings(noise_log), "supply", 1, noise_log)[0]
+    folder = Path(folder)
+    totals, gains, seconds = {}, {}, {}
+    try:
+        time, columns = measure.read_table(folder / "comparator_noise.txt", comparator_bench.WAVES)
+        spectrum = comparator_bench.read_spectrum(folder / "noise_second.txt")
+        for segment, volts in enumerate((0.5, 0.25, 0.0)):
+            gain, _, window = comparator_bench.decision_timing(
+                time, columns, vdd, segment, NOISE_SEGMENT, NOISE_OVERDRIVE_CYCLES, NOISE_TIMING_CYCLE)
+            second = comparator_bench.integrated_noise(*spectrum, window)
+            totals[volts] = comparator_bench.total_noise(first[volts], second, gain)
+            gains[volts] = gain
+            seconds[volts] = second / gain
+    except measure.MeasureError as error:
+        raise AnalysisError(str(error)) from None
+    return totals, gains, seconds
 
 
 # SAMPLING
@@ -481,6 +515,8 @@ def command_parameters(arguments):
     cdac = cdac_parameters(folder / "cdac.log")
     comparator = comparator_parameters(folder / "comparator.log", folder / "comparator_noise.log",
                                        folder)
+    comparator["noise"], gains, seconds = two_stage_noise(comparator["noise"], folder / "comparator_noise.log",
+                                                          folder)
     leakage = leakage_parameters(folder / "leakage.log")
     sampling = sampling_parameters(folder / "sampling.log", cdac)
     parameters = build_parameters(cdac, comparator, leakage, arguments.temperature, sampling)
@@ -492,6 +528,9 @@ def command_parameters(arguments):
         figures[f"offset_{knot_name(volts)}_mv"] = comparator["offset"][volts] * 1e3
     for volts in (0.5, 0.25, 0.0):
         figures[f"noise_{knot_name(volts)}_uv_estimate"] = comparator["noise"][volts] * 1e6
+    for volts in (0.5, 0.25, 0.0):
+        figures[f"noise_second_{knot_name(volts)}_uv_estimate"] = seconds[volts] * 1e6
+        figures[f"gain_{knot_name(volts)}"] = gains[volts]
     for side in ("p", "n"):
         figures[f"parasitic_{side}_ff"] = float(np.mean(cdac[side]["parasitic"])) * 1e15
         figures[f"coupling_{side}_ff"] = cdac[side]["coupling"] * 1e15

@@ -41,7 +41,10 @@ XCn inn 0 cap_cmim w=36.5u l=36.5u
 * A latch close to its trip point hangs at the balanced point once gear steps grow much longer
 * than the regeneration time. A 1 GHz sine current into a node of its own holds the step near
 * 30 ps while CLK is high and the latch has not decided.
-Bpace 0 pace I = (v(ck) > {vdd/2}) * (abs(v(xcmp.op) - v(xcmp.on)) < {vdd/2}) * 1m * sin(2*pi*1G*time)
+* It paces again while CLK is low and op/on are still precharging, because long steps there
+* flipped the SR latch that holds the decision.
+Bpace 0 pace I = ((v(ck) > {vdd/2}) * (abs(v(xcmp.op) - v(xcmp.on)) < {vdd/2})
++ + (v(ck) < {vdd/2}) * (abs(v(xcmp.op) - v(xcmp.on)) > {0.05*vdd})) * 1m * sin(2*pi*1G*time)
 Cpace pace 0 1p
 Rpace pace 0 1k
 

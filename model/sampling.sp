@@ -24,11 +24,12 @@ Vref_source vref_source 0 pwl(0 0 1u {vref})
 Rref vref_source vref 10
 
 * TRACK AND INPUTS
-Vtrack_b track_b 0 pwl(0 {vdd} 1600n {vdd} 1600.2n 0 2000n 0 2000.2n {vdd} 2200.2n 0 2600n 0
-+ 2600.2n {vdd} 2800.2n 0 3200n 0 3200.2n {vdd} 3400.2n 0 3800n 0 3800.2n {vdd} 4000.2n 0
-+ 4400n 0 4400.2n {vdd} 4600.2n 0 5000n 0 5000.2n {vdd} 5200.2n 0 5600n 0 5600.2n {vdd}
-+ 5800.2n 0 6200n 0 6200.2n {vdd} 6400.2n 0 6800n 0 6800.2n {vdd} 7000.2n 0 7400n 0
-+ 7400.2n {vdd})
+Vtrack_b track_b 0 pwl(0 {vdd} 1600n {vdd} 1600.2n 0 2000n 0 2000.2n {vdd} 2200n {vdd}
++ 2200.2n 0 2600n 0 2600.2n {vdd} 2800n {vdd} 2800.2n 0 3200n 0 3200.2n {vdd} 3400n {vdd}
++ 3400.2n 0 3800n 0 3800.2n {vdd} 4000n {vdd} 4000.2n 0 4400n 0 4400.2n {vdd} 4600n {vdd}
++ 4600.2n 0 5000n 0 5000.2n {vdd} 5200n {vdd} 5200.2n 0 5600n 0 5600.2n {vdd} 5800n {vdd}
++ 5800.2n 0 6200n 0 6200.2n {vdd} 6400n {vdd} 6400.2n 0 6800n 0 6800.2n {vdd} 7000n {vdd}
++ 7000.2n 0 7400n 0 7400.2n {vdd})
 Vsource_p source_p 0 pwl(0 0 1500n 0 1501n -0.06 1960.1n -0.06 2040.1n 0.06 2100n 0.06
 + 2101n 0.06 2560.1n 0.06 2640.1n -0.06 2700n -0.06 2701n 0.19 3160.1n 0.19 3240.1n 0.31
 + 3300n 0.31 3301n 0.31 3760.1n 0.31 3840.1n 0.19 3900n 0.19 3901n 0.44 4360.1n 0.44
