@@ -32,9 +32,12 @@ Vdem dem_en 0 pwl(0 0 1u {vdd})
 * is undecided, and again while a large input's lagging first-stage output rises through the
 * second stage's threshold after the decision, where 2.5 ns steps flipped a decided latch. Its
 * windows open and close on ramps and it drives a current into its own RC, because a window that
-* switched in one step stopped runs with "timestep too small".
+* switched in one step stopped runs with "timestep too small". The first window waits until a
+* first-stage output has risen a third of the way to the latch's threshold, because the
+* integration before that is smooth and takes most of a decision.
 Bguard 0 guard I = 1m * sin(2*pi*1e9*time) * min(1, uramp((v(xmacro.xcore.comp_clk_b) - {0.4*vdd})/{0.2*vdd}))
-+ * max(min(1, uramp(({0.6*vdd} - abs(v(xmacro.xcore.xcomparator.op) - v(xmacro.xcore.xcomparator.on)))/{0.2*vdd})),
++ * max(min(1, uramp(({0.6*vdd} - abs(v(xmacro.xcore.xcomparator.op) - v(xmacro.xcore.xcomparator.on)))/{0.2*vdd}))
++ * min(1, uramp((max(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)) - {0.08*vdd})/{0.05*vdd})),
 + min(1, uramp((max(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)) - {0.7*vdd})/{0.1*vdd}))
 + * min(1, uramp((min(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)) - {0.1*vdd})/{0.1*vdd}))
 + * min(1, uramp(({0.65*vdd} - min(v(xmacro.xcore.xcomparator.fp), v(xmacro.xcore.xcomparator.fn)))/{0.1*vdd})))

@@ -39,12 +39,19 @@ proc device {type w l x0 base direction flip nets channels} {
 
     rect $diffusion $x0 $base [expr {$x0 + 0.74 + $l}] [expr {$base + $d * $w}]
 
+    # A channel narrower than a contact takes a 0.3 um pad at each end, 0.07 um clear of the gate.
+    set pad [expr {max($w, 0.3)}]
+    if {$w < 0.3} {
+        rect $diffusion $x0 $base [expr {$x0 + 0.3}] [expr {$base + $d * $pad}]
+        rect $diffusion [expr {$x0 + 0.44 + $l}] $base [expr {$x0 + 0.74 + $l}] [expr {$base + $d * $pad}]
+    }
+
     set left [expr {$x0 + 0.15}]
     set right [expr {$x0 + 0.59 + $l}]
     if {$flip} { set terminals [list $drain $left $source $right] } else { set terminals [list $source $left $drain $right] }
     foreach {net x} $terminals {
-        rect $contact [expr {$x - 0.08}] [expr {$base + $d * 0.07}] [expr {$x + 0.08}] [expr {$base + $d * ($w - 0.07)}]
-        rect m1 [expr {$x - 0.08}] [expr {$base - $d * 0.35}] [expr {$x + 0.08}] [expr {$base + $d * ($w - 0.02)}]
+        rect $contact [expr {$x - 0.08}] [expr {$base + $d * 0.07}] [expr {$x + 0.08}] [expr {$base + $d * ($pad - 0.07)}]
+        rect m1 [expr {$x - 0.08}] [expr {$base - $d * 0.35}] [expr {$x + 0.08}] [expr {$base + $d * ($pad - 0.02)}]
         rect m1 [expr {$x - 0.15}] [expr {$base - $d * 0.35}] [expr {$x + 0.15}] [expr {$base - $d * 0.05}]
         set y [expr {$base - $d * 0.2}]
         square via1 $x $y 0.22
@@ -82,9 +89,11 @@ set rows {
         {XMLPP XMLPN 0.5 0.2 op on VDDA 0}
         {XMPRP XMPRN 0.3 1.0 op CLK VDDA 0}
     } {
-        {XMT 0.5 0.5 t1 tailb VDDA 0}
-        {XMRDP 1.0 0.13 rst CLK VDDA 0}
+        {XMT 0.15 1.5 t1 tailb VDDA 0}
         {XMTDP 0.3 0.13 tailb CLK VDDA 0}
+        {XMTDP2 0.3 0.13 tailb doneb VDDA 1}
+        {XMRDP 1.0 0.13 rst CLK VDDA 0}
+        {XMRDP2 0.3 0.13 rst doneb VDDA 1}
     }
     lower p -1 {lower_gate lower_sd} {
         {XMIN_b XMIP_b 2.5 0.25 fn INN t1 1}
@@ -92,17 +101,23 @@ set rows {
         {XMBPP XMBNP 0.3 0.13 sp on VDDA 0}
         {XMSP1 XMRP1 0.6 0.13 xa sp VDDA 0}
         {XMSP2 XMRP2 0.6 0.13 OUTN OUTP xa 1}
-    } {}
+    } {
+        {XMDP1 0.3 0.13 dx sp VDDA 0}
+        {XMDP2 0.3 0.13 doneb sn dx 1}
+    }
     nmos n -1 {nmos_gate nmos_sd} {
-        {XMRFP XMRFN 0.3 1.0 fp rst VSS 1}
+        {XMRFP XMRFN 0.15 3.0 fp rst VSS 1}
         {XMNP XMNN 1.0 0.5 gp fp VSS 0}
         {XMLNP XMLNN 1.0 0.2 op on gp 1}
         {XMBPN XMBNN 0.5 0.13 sp on VSS 0}
         {XMSN1 XMRN1 0.3 0.13 OUTN sp VSS 0}
         {XMSN2 XMRN2 0.3 0.13 OUTN OUTP VSS 1}
+        {XMDN1 XMDN2 0.3 0.13 doneb sp VSS 1}
     } {
-        {XMRDN 0.3 0.13 rst CLK VSS 0}
-        {XMTDN 1.5 0.13 tailb CLK VSS 0}
+        {XMTDN 0.8 0.13 tailb CLK tx 0}
+        {XMTDN2 0.8 0.13 tx doneb VSS 1}
+        {XMRDN 0.3 0.13 rst CLK rx 0}
+        {XMRDN2 0.3 0.13 rx doneb VSS 1}
     }
 }
 
@@ -118,7 +133,7 @@ foreach {row type direction channels pairs outside} $rows {
         lappend placed($row) [list $type $w $l [expr {-$cursor - $width}] $flip [list $drain $gate $source]]
         lappend placed($row) [list $type $w $l $cursor [expr {1 - $flip}] [mirrored [list $drain $gate $source]]]
         set cursor [expr {$cursor + $width + $gap}]
-        set tallest [expr {max($tallest, $w)}]
+        set tallest [expr {max($tallest, $w, 0.3)}]
     }
     set right_end [expr {$cursor - $gap}]
     foreach entry $outside {
@@ -126,7 +141,7 @@ foreach {row type direction channels pairs outside} $rows {
         set width [expr {0.74 + $l}]
         lappend placed($row) [list $type $w $l [expr {-$cursor - $width}] $flip [list $drain $gate $source]]
         set cursor [expr {$cursor + $width + $gap}]
-        set tallest [expr {max($tallest, $w)}]
+        set tallest [expr {max($tallest, $w, 0.3)}]
     }
     set extent($row) [list [expr {-($cursor - $gap)}] $right_end]
     set height($row) $tallest
@@ -138,8 +153,11 @@ foreach {row type direction channels pairs outside} $rows {
 cellname create scratch
 load scratch
 box values 0 0 0 0
-set instance [magic::gencell_create cap_cmim sg13g2 {w 4 l 4}]
-set capacitor [instance list celldef $instance]
+foreach {kind side} {integrating 4 latch 2} {
+    set instance [magic::gencell_create cap_cmim sg13g2 [list w $side l $side]]
+    set capacitor($kind) [instance list celldef $instance]
+    set cap_half($kind) [expr {$side / 2.0 + 0.6}]
+}
 set stubs {}
 foreach {row type direction channels pairs outside} $rows {
     foreach entry $placed($row) {
@@ -153,27 +171,61 @@ foreach stub $stubs {
 }
 
 # COLUMNS
-# Metal4 columns join a net's lines across channels. The core's own nets sit just
-# outside the rows, the left half's on the left and their mirrors on the right, the clock
-# nets further out on the driver side. The inputs come down on each side of the axis,
-# with the tail node between them.
-lassign $extent(upper) upper_left upper_right
-lassign $extent(lower) lower_left lower_right
-set left_edge [expr {min($upper_left, $lower_left, [lindex $extent(nmos) 0]) - 1.4}]
-set columns {}
-set index 0
-foreach net {op fp OUTN sp VDDA rst tailb CLK} {
-    set x [expr {$left_edge - $index * $column_pitch}]
-    lappend columns [list $net $x]
-    if {[dict exists $mirror $net] || $net eq "VDDA"} {
-        lappend columns [list [lindex [mirrored $net] 0] [expr {-$x}]]
-    }
-    incr index
+# Metal4 columns join a net's lines across channels. Each column stands among its own net's
+# stubs, so the lines stay short, and the left half's nets take mirrored columns on the
+# right. The supplies' columns stand under the capacitors, whose bottom plates they take.
+# The inputs come down on each side of the axis, with the tail node between them.
+set cap_x(integrating) [expr {$cap_half(integrating) + 1.0}]
+set cap_x(latch) [expr {$cap_x(integrating) + $cap_half(integrating) + 1.8 + $cap_half(latch)}] ;# TopMetal1 spacing 1.64 um
+set columns {{INP -0.5} {INN 0.5} {t1 0}}
+set taken {-0.5 0.5 0}
+
+proc free {x} {
+    global taken column_pitch
+    foreach other $taken { if {abs($x - $other) < $column_pitch - 0.001} { return 0 } }
+    return 1
 }
-set fp_x [expr {$left_edge - $column_pitch}]
-set vss_x [expr {$fp_x + 1.5}]
-lappend columns [list VSS $vss_x] [list VSS [expr {-$vss_x}]]
-lappend columns [list INP -0.5] [list INN 0.5] [list t1 0]
+
+proc median {values} {
+    set sorted [lsort -real $values]
+    return [lindex $sorted [expr {[llength $sorted] / 2}]]
+}
+
+foreach key [array names span] {
+    lassign [split $key ,] channel net
+    lappend stub_x($net) {*}$span($key)
+    incr channel_count($net)
+}
+
+foreach {net x} [list VSS [expr {-$cap_x(integrating)}] VSS [expr {-$cap_x(latch)}] \
+                     VDDA [expr {-$cap_x(integrating) - $column_pitch}]] {
+    lappend columns [list $net $x] [list $net [expr {-$x}]]
+    lappend taken $x [expr {-$x}]
+}
+
+foreach net {fp op sp OUTN} {
+    set left {}
+    foreach x $stub_x($net) { if {$x < 0} { lappend left $x } }
+    set x [snap [expr {min([median $left], -1.0)}]]
+    while {![free $x] || ![free [expr {-$x}]]} { set x [expr {$x - $column_pitch}] }
+    lappend columns [list $net $x] [list [dict get $mirror $net] [expr {-$x}]]
+    lappend taken $x [expr {-$x}]
+}
+
+foreach net {doneb rst tailb CLK} {
+    set x [snap [median $stub_x($net)]]
+    set step [expr {-$column_pitch}]
+    while {![free $x]} { set x [expr {$x + $step}] }
+    lappend columns [list $net $x]
+    lappend taken $x
+}
+
+foreach net [array names channel_count] {
+    if {$channel_count($net) < 2} continue
+    set found 0
+    foreach column $columns { if {[lindex $column 0] eq $net} { set found 1 } }
+    if {!$found} { error "net $net spans channels but has no column" }
+}
 
 foreach column $columns {
     lassign $column net x
@@ -185,27 +237,63 @@ foreach column $columns {
 # TRACKS
 # The two nets of a mirrored pair share one track where they do not overlap, so every
 # neighbour couples to both alike. Pairs that cross the axis take two tracks between
-# supply shields. The clock and tail nets lie next to a supply, never next to a pair.
-proc apart {channel first second} {
+# supply shields. Only the nets that carry the input difference before the decision are
+# paired. The logic nets lie next to a supply, never next to a pair, and share tracks
+# wherever they do not overlap.
+proc bounds {channel nets} {
     global span
-    set a [lsort -real $span($channel,$first)]
-    set b [lsort -real $span($channel,$second)]
-    return [expr {[lindex $a end] + 0.6 < [lindex $b 0] || [lindex $b end] + 0.6 < [lindex $a 0]}]
+    set xs {}
+    foreach net $nets { lappend xs {*}$span($channel,$net) }
+    set xs [lsort -real $xs]
+    return [list [lindex $xs 0] [lindex $xs end]]
 }
 
-set switching {CLK tailb rst t1}
-set net_pairs {{INP INN} {fp fn} {sp sn} {xa xb} {gp gn} {OUTN OUTP} {op on}}
+proc apart {channel first second} {
+    lassign [bounds $channel $first] a1 a2
+    lassign [bounds $channel $second] b1 b2
+    return [expr {$a2 + 0.8 < $b1 || $b2 + 0.8 < $a1}]
+}
+
+proc fits {channel track nets} {
+    foreach other $track {
+        foreach net $nets {
+            if {![apart $channel $other $net]} { return 0 }
+        }
+    }
+    return 1
+}
+
+proc pack {channel groups} {
+    set packed {}
+    foreach group $groups {
+        set placed 0
+        for {set i 0} {$i < [llength $packed]} {incr i} {
+            set track [lindex $packed $i]
+            if {[fits $channel $track $group]} {
+                lset packed $i [concat $track $group]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend packed $group }
+    }
+    return $packed
+}
+
+set switching {CLK tailb rst doneb t1 tx rx dx sp sn xa xb OUTN OUTP}
+set net_pairs {{INP INN} {fp fn} {gp gn} {op on}}
 foreach {channel supply other} {upper_gate VDDA VSS upper_sd VDDA VSS lower_sd VDDA VSS
                                 lower_gate VDDA VSS nmos_sd VSS VDDA nmos_gate VSS VDDA} {
-    set list {}
-    foreach net $switching { if {[info exists span($channel,$net)]} { lappend list $net } }
-    lappend list $supply
+    set singles {}
+    foreach net $switching { if {[info exists span($channel,$net)]} { lappend singles [list $net] } }
+    set pairs {}
     set crossing {}
     foreach pair $net_pairs {
         lassign $pair first second
         if {![info exists span($channel,$first)]} continue
-        if {[apart $channel $first $second]} { lappend list $pair } else { lappend crossing $first $second }
+        if {[apart $channel $first $second]} { lappend pairs $pair } else { lappend crossing $first $second }
     }
+    set list [concat [pack $channel $singles] [list $supply] [pack $channel $pairs]]
     set shield $other
     foreach {first second} $crossing {
         lappend list $shield $first $second
@@ -271,6 +359,8 @@ foreach {row tap contact net channel} {upper ntap ntapc VDDA upper_gate lower nt
 }
 
 # One n-well holds both PMOS rows and their taps
+lassign $extent(upper) upper_left upper_right
+lassign $extent(lower) lower_left lower_right
 rect nwell [expr {min($upper_left, $lower_left) - 1.0}] [expr {$tap_y(lower) - 0.55}] \
     [expr {max($upper_right, $lower_right) + 1.0}] [expr {$tap_y(upper) + 0.55}]
 
@@ -285,25 +375,36 @@ foreach stub $stubs {
 }
 
 # CAPACITORS
-# Each integrating capacitor sits above the rows with its bottom plate on the VSS column
-# and its top plate taken over TopMetal1 and TopVia1 down to the column of its node.
-set cap_y [expr {0.8 + 2.6 + 0.45}]
-set cell_top [expr {$cap_y + 2.6}]
-foreach {name side} {xcfp -1 xcfn 1} {
-    set node_x [expr {-$side * $fp_x}]
-    set x [expr {$node_x - $side * 3.6}]
-    box values [snap [expr {$x - 2.6}]]um [snap [expr {$cap_y - 2.6}]]um [snap [expr {$x - 2.6}]]um [snap [expr {$cap_y - 2.6}]]um
-    getcell $capacitor
-    identify $name
-    rect m6 $x [expr {$cap_y - 0.82}] [expr {$node_x + $side * 0.82}] [expr {$cap_y + 0.82}]
-    rect m5 [expr {$node_x - 0.5}] [expr {$cap_y - 0.5}] [expr {$node_x + 0.5}] [expr {$cap_y + 0.5}]
-    square via5 $node_x $cap_y 0.62
-    square via4 $node_x $cap_y $wire
-    square via4 [expr {-$side * $vss_x}] $cap_y $wire
+# The capacitors sit above the rows, each pair mirrored about the axis, with their bottom
+# plates on the VSS columns below them. A top plate is taken over TopMetal1 down to a
+# TopVia1 below its capacitor, and from there over Metal5 to the column of its node.
+set landing(integrating) 0.7
+set landing(latch) 2.0
+set cap_bottom 2.9
+set cell_top 0
+foreach column $columns {
+    lassign $column net x
+    set node_x($net) $x
 }
-set top_reach(fp) $cap_y
-set top_reach(fn) $cap_y
-set top_reach(VSS) $cap_y
+foreach {name net kind side} {xcfp fp integrating -1 xcfn fn integrating 1 xcop op latch -1 xcon on latch 1} {
+    set half_size $cap_half($kind)
+    set x [expr {$side * $cap_x($kind)}]
+    set y [expr {$cap_bottom + $half_size}]
+    set low $landing($kind)
+    set node $node_x($net)
+    box values [snap [expr {$x - $half_size}]]um [snap [expr {$y - $half_size}]]um [snap [expr {$x - $half_size}]]um [snap [expr {$y - $half_size}]]um
+    getcell $capacitor($kind)
+    identify $name
+    rect m6 [expr {$x - 0.82}] [expr {$low - 0.82}] [expr {$x + 0.82}] $y
+    square via5 $x $low 0.62
+    rect m5 [expr {min($x, $node) - 0.5}] [expr {$low - 0.5}] [expr {max($x, $node) + 0.5}] [expr {$low + 0.5}]
+    square via4 $node $low $wire
+    square via4 $x $y $wire
+    set top_reach($net) $low
+    lappend vss_reach $y
+    set cell_top [expr {max($cell_top, $y + $half_size + 0.2)}]
+}
+set top_reach(VSS) [lindex [lsort -real $vss_reach] end]
 set top_reach(INP) $cell_top
 set top_reach(INN) $cell_top
 
@@ -330,6 +431,12 @@ foreach key [array names reach] {
     set x1 [expr {[lindex $xs 0] - 0.2}]
     set x2 [expr {max([lindex $xs end] + 0.2, $x1 + 0.7)}]
     foreach y $line_y($channel,$net) { rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
+    if {[lsearch {INP INN CLK OUTP OUTN VDDA VSS} $net] < 0 && ![info exists named($net)]} {
+        set y [lindex $line_y($channel,$net) 0]
+        box values [snap $x1]um [snap [expr {$y - $half}]]um [snap [expr {$x1 + 0.3}]]um [snap [expr {$y + $half}]]um
+        label $net c m3
+        set named($net) 1
+    }
 }
 
 # PORTS
@@ -342,7 +449,8 @@ foreach net {CLK OUTP OUTN VDDA} {
     port_label $net m4 [expr {$x - $half}] [expr {$y - 0.3}] [expr {$x + $half}] [expr {$y + 0.16}]
 }
 set y [lindex $line_y(nmos_gate,VSS) 0]
-port_label VSS m3 [expr {$vss_x - 0.3}] [expr {$y - $half}] [expr {$vss_x + 0.3}] [expr {$y + $half}]
+set x [expr {-$cap_x(integrating)}]
+port_label VSS m3 [expr {$x - 0.3}] [expr {$y - $half}] [expr {$x + 0.3}] [expr {$y + $half}]
 
 # OUTPUT
 select top cell
