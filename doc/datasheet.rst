@@ -51,7 +51,8 @@ Block diagram
    * - two_stage_comparator
      - 1
      - PMOS-input dynamic comparator with an integrating first stage, a latch and an SR latch
-       that holds the decision for the logic. It departs from the single StrongARM that the
+       that holds the decision for the logic. The input pair runs in weak inversion, and the
+       first stage is turned off and reset once the latch has fired. It departs from the single StrongARM that the
        specification names, because a single PMOS StrongARM decided wrongly below about
        0.13 V of top-plate common mode.
    * - clearshuffle_logic
@@ -283,8 +284,10 @@ Every table row and plot below names its source:
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the
 comparator noise is an estimate from .noise at the DC points of its integration phase, the
-worst of 0.5, 0.25 and 0 V common mode. It counts the first stage only. A row marked "not run" has no figure in the run
-named below, and stands in the project's pending list.
+worst of 0.5, 0.25 and 0 V common mode. It counts both stages, the latch's referred to the
+input through the first stage's gain at the decision, which a transient of the same bench
+measures. The model takes the same sum at each corner and common mode. A row marked "not
+run" has no figure in the run named below, and stands in the project's pending list.
 
 .. include:: datasheet_results.rst
 
@@ -295,10 +298,10 @@ The CDAC side, the comparator and the bootstrap switch are drawn, each in its ow
 the macro has no outline or pin placement yet. The array is 97.2 by 75.0 um, with the kit's
 cap_cmim cells in 16 by 8 slots, a ring of dummy cells on VSS, and the 35 drivers along its
 bottom edge. The switch is 63.9 by 32.4 um, with its sampling devices in an isolated p-well
-at the edge that faces the top plate. The comparator is 29.7 by 44.5 um. The converter's benches
+at the edge that faces the top plate. The comparator is 1261 um2. The converter's benches
 simulate the array from its extraction and the switches and the comparator from their
 schematics. The switch's extraction raised its largest device voltage to 1.60 V at fast_hot
-against the 1.5 V row, and the comparator's drawing takes 0.57 pJ a decision at tt against
+against the 1.5 V row, and the comparator's drawing takes 0.339 pJ a decision at tt against
 the 0.3 pJ row.
 
 .. figure:: cdac_side_layout.png

@@ -345,13 +345,17 @@ Comparator
   VDDA/2 did, so the estimate rose at every corner: 439.6 uV at fast_hot (429.7 uV
   before), 440.0 uV at fast_hot_low and 359.6 uV at fs_cold_low.
 
-- **Counted with its second stage, the comparator's noise misses its row.** The second
-  stage's .noise estimate, 60 to 68 nV/sqrt(Hz) referred to fp/fn over a 0.46 to 1.16 ns
-  window, was referred to the input through the first stage's gain at the instant the
-  latch's inputs reach their threshold, read in the transient. That gain is only 2.7 to
-  7.9, so the total reads 634.5 uV at tt, 489.5 uV at slow_cold and 892.5 uV at fast_hot
-  against 450 uV, and the model with that total gives 56.95 dB at tt. The comparator must
-  be resized before the measurement lands, so it is kept off the main line for now.
+- **Counted with its second stage, the comparator's noise missed its row and the model's
+  SNDR.** The second stage's .noise estimate, 60 to 68 nV/sqrt(Hz) referred to fp/fn
+  over a 0.46 to 1.16 ns window, is referred to the input through the first stage's gain
+  at the instant the latch's inputs reach their threshold, read in the transient. That
+  gain was only 2.7 to 7.9, so the total read 634.4 uV at tt, 489.4 uV at slow_cold and
+  892.5 uV at fast_hot against 450 uV. The model had taken the first stage alone (439.6
+  uV at fast_hot). With both stages it took 893.5 uV at 0 V common mode at fast_hot, and
+  its SNDR there read 54.92 to 55.43 dB over the three mismatch samples against 56 dB
+  (``signoff sim`` of the comparator bench at each corner and of the model bench at
+  fast_hot, on the commit that brought the measurement). The comparator was resized for
+  it (see Comparator resizing).
 - **Clocked with both plates held at opposite full scale, the droop bench reads 0.579 LSB.**
   A droop bench that clocks the comparator through ten decisions in each ECG frame, with
   both plates held at opposite full scale (bottom plates at VREF) and the input stepped to
@@ -524,6 +528,12 @@ Model
   characterisation now tracks five input levels and the model adds the pedestal from
   that table, and 14 of the 16 codes then equal the transistors' (two differ by
   1 LSB, agreement bench at tt by ``signoff sim``, extracted array).
+- **The sampling deck's track edges were 200 ns ramps.** TRACK_B fell back over 200 ns
+  after each hold instead of in 0.2 ns, so each source stepped to its next level while
+  the switch's logic sat at mid-rail. In fast_hot mismatch sample 3 with the resized
+  comparator the deck stopped there with "timestep too small" on node vref. Each hold
+  now ends in a 0.2 ns edge after 200 ns, and the held levels of that sample moved by up
+  to 0.23 mV.
 - **Toggling every driver at three common modes took 207 s.** The CDAC deck instead walks
   both plates down from 1.0 V in the order of a conversion, one group at a time, and
   puts a known charge on each plate at five levels. The cap_cmim model is linear, so a
@@ -589,8 +599,8 @@ Split supply
 Comparator resizing
 -------------------
 
-The notes below are about the resized comparator of branch comparator-resize, which is not
-signed off (see the last of them).
+The comparator was resized for the noise of both stages. Its figures come from the
+schematic in the comparator bench, unless a note names another bench.
 
 - **Counted with both stages, the noise missed because the first stage's gain was low.**
   The 0.5/0.5 um tail ran the input pair out of weak inversion, so the first stage reached
@@ -644,11 +654,13 @@ signed off (see the last of them).
   latch changes state in every cycle, so the converter keeps the schematic until a denser
   floorplan with fewer channels is drawn.
 
-- **The resized comparator failed a mismatch sample at fast_hot, so it was taken back.** In
-  the clean-clone ``.ci/run`` of d585a8e the model's comparator deck read fast_hot mismatch
-  sample 3 at an offset of -3.67 mV at 0.5 and 0.25 V common mode but -23.2 mV at 0 V, and
-  the model SNDR of that sample fell to 49.2 dB against the 56 dB row (48.95 dB in the run
-  of 75a4ac1 before it). The offset rows hold five samples at tt only, so they did not see
-  it. The signed-off comparator is again the one before the resizing, and the resized one
-  stays on branch comparator-resize until the offset's fall at 0 V common mode is
-  understood.
+- **A long step at the reset flipped the SR latch, which read as an offset of -23 mV.**
+  In the clean-clone ``.ci/run`` of d585a8e the model's comparator deck read fast_hot
+  mismatch sample 3 at -3.67 mV at 0.5 and 0.25 V common mode but -23.2 mV at 0 V, the
+  model SNDR of that sample fell to 49.2 dB (48.95 dB in the run of 75a4ac1), and the
+  resizing was taken back once. Rerun alone, the deck's SR latch flipped at CLK's fall
+  in ten of the fourteen cycles at 0 V, where op and on precharged across 1 ns steps,
+  and the search walked away from the trip point. With a 50 ps ceiling the offset read
+  -3.72 mV and nothing flipped. The comparator decks now also pace the step while CLK is
+  low and op and on still differ by 5 % of the supply. That gives -3.72 mV at the 1 ns
+  ceiling, and the sample's model SNDR reads 58.48 dB.

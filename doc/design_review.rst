@@ -102,10 +102,10 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
        takes the largest of five samples instead of 3 sigma.
      - medium
      - Signed offsets with the sigma statistic, and the shift judged at 3 sigma.
-     - Open. Signed offsets with a tested post script give a sigma of 2.72 mV at 0 V and a
-       shift of -1.24 to +1.87 mV at 3 sigma on the five samples, both met, and land
-       with R13 and R15 (``offset_signed`` in ``signoff/pending``). Until then
-       ``comparator_offset`` and ``comparator_offset_shift`` judge magnitudes.
+     - Open. On branch comparator-resize, signed offsets gave a sigma of 2.72 mV at 0 V
+       and a shift of -1.24 to +1.87 mV at 3 sigma on the comparator before the resizing,
+       both met (``offset_signed`` in ``signoff/pending``). ``comparator_offset`` and
+       ``comparator_offset_shift`` still judge magnitudes, now read by a tested post script.
    * - R10
      - power_ecg fitted offset and gain through four PPG frames and the ECG frame together.
        The ECG frame's leverage is 0.31, so an error of 2.9 LSB in it alone would pass the
@@ -141,14 +141,10 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
        adds an estimated 0.1 to 0.4 mV referred to the input, against a row met by 2 %.
      - medium
      - The second stage's noise is referred through the first stage's gain at the decision
-       and added.
-     - Open. Measured with both stages the noise reads 634.5 uV at tt, 489.5 uV at
-       slow_cold and 892.5 uV at fast_hot against 450 uV, because the first stage's gain at
-       the decision is only 2.7 to 7.9. A comparator resized for it (branch
-       comparator-resize) met the noise, droop and offset rows, but one of its fast_hot
-       mismatch samples read an offset of -23.2 mV at 0 V common mode and a model SNDR of
-       49.2 dB, so it was taken back (``comparator_noise_two_stages`` in
-       ``signoff/pending``).
+       and added, in the row and in the model.
+     - Fixed. Counted so, 892.5 uV at fast_hot cut model SNDR to 54.9 dB. A weak-inversion
+       input pair now gives 392.8 uV and 57.86 dB. A reset-phase step that flipped the SR
+       latch had faked the earlier -23 mV offset. ``comparator_noise``, ``model_sndr``.
    * - R14
      - No wire load sits on any net between blocks, and nothing bounds the difference of
        the two top plates, 5 fF of which moves the mid-scale transition by 0.62 LSB.

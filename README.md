@@ -27,7 +27,7 @@ SAR ADC with a reference ADC, section 5.3).
 |---|---|
 | bootstrap_switch | NMOS sampling switch whose gate a boot capacitor lifts by VDDA above the input during track |
 | cdac_side | 31 DEM units of four 4 Cu cells, D3 to D0 and a 1 Cu dummy, 512 Cu in all, with a cdac_driver inverter between VREF and VSS for each of the 35 groups |
-| two_stage_comparator | a dynamic integrating preamplifier driving a StrongARM latch, followed by an SR latch |
+| two_stage_comparator | a dynamic integrating preamplifier with its input pair in weak inversion, driving a StrongARM latch, followed by an SR latch; the preamplifier is turned off and reset once the latch has fired |
 | clearshuffle_logic | sequencer, SAR register, 15-bit PRBS and barrel shifter, each register group clocked through a kit clock gate only when it loads, co-simulated from SystemVerilog |
 
 The specification asks for a StrongARM comparator. The comparator is a two-stage dynamic
@@ -59,7 +59,7 @@ whole-circuit benches, agreement, cdac, settling, droop and array) simulates its
 layout, extracted with capacitance only, and is marked "extracted" below. The bootstrap and
 comparator benches simulate the xschem schematics. The model rows come from the real-number
 model with parameters from block runs on the extracted array at the same corner and sample,
-and their comparator noise is the estimate from .noise. signoff labels every row of a
+and their comparator noise is the estimate of both stages from .noise. signoff labels every row of a
 configuration of kind models "schematic" in its own tables, although the run folders'
 netlists hold the extracted array. A second clean-clone run, of a08e0bd, gave the same
 value for every row of every configuration. The datasheet
@@ -184,9 +184,12 @@ parameter file. With no parameter file the model is ideal.
 
 The `model` bench characterises the blocks at its own corner and sample through signoff's
 header and netlist (the extracted array, both switches open and the comparator in reset,
-the comparator's trip point and .noise estimate at 0.5, 0.25 and 0 V, the switch's leakage,
+the comparator's trip point and .noise estimate of both stages at 0.5, 0.25 and 0 V, the switch's leakage,
 and the sampling network's instant and on resistance at five input levels), then runs the
-model in Verilator. Its SNDR tone is -1 dBFS of the full scale that the block runs give.
+model in Verilator. The latch's noise is referred to the input through the first stage's
+gain at the decision, which the noise deck reads in a transient, so at fast_hot with no
+mismatch sample the model takes 392.5 uV at 0 V common mode (`signoff sim` of the commit
+that resized the comparator). Its SNDR tone is -1 dBFS of the full scale that the block runs give.
 The model holds the source at the measured sampling instant after TRACK_B, with the track
 lag of the 1 kOhm source and the switch, so it agrees with the transistors at speed as
 well as on held levels. The `agreement` bench runs the 16-point ramp on transistors and in
@@ -264,15 +267,17 @@ passes the kit's DRC deck, LVS and its D8 settling row at every corner.
 `layout/two_stage_comparator.tcl` draws the comparator (`make comparator-layout`). Its
 devices stand in two PMOS rows and one NMOS row, mirrored about the input pair's axis. The
 input pair is a common-centroid quad of 2.5 um fingers with a dummy at each end of both
-rows, the two integrating capacitors sit mirrored above the rows, and the clock drivers and
-tail device lie outside the mirrored core. Both inputs enter on the axis. The cell is 29.7
-by 44.5 um (1322 um2). `signoff/comparator.toml` passes the kit's DRC deck, LVS against the
-schematic's devices and its decision-time row at every corner (8.6 ns at tt, 18.2 ns at
-slow_cold, 5.5 ns at fast_hot, from a `signoff run` of that configuration while the layout
-was built), and LVS catches the planted fault_input_swapped. The converter's benches still
-simulate the comparator's schematic with its wire estimates, because this first layout
-extracts 253 fF of wiring and takes 0.57 pJ a decision at tt, against the converter's
-0.3 pJ row. `signoff/pending` keeps that item open.
+rows, the two integrating capacitors and the latch's two capacitors sit mirrored above the
+rows, and the clock drivers, the done gate and the tail device lie outside the mirrored
+core. Both inputs enter on the axis, and each column stands among its own net's stubs. The
+cell is 1261 um2 and extracts 195.7 fF of wiring. `signoff/comparator.toml` passes the
+kit's DRC deck, LVS against the schematic's devices and its decision-time row at every
+corner (24.5 ns at tt, 51.1 ns at slow_cold, 16.0 ns at fast_hot, from a `signoff run` of
+that configuration when this drawing was made), and LVS catches the planted
+fault_input_swapped. The converter's benches still simulate the comparator's schematic,
+because the extraction takes 0.339 pJ a decision at tt and 0.483 pJ at fast_hot in the
+comparator's own bench, against the converter's 0.3 pJ row. `signoff/pending` keeps that
+item open.
 
 ![two_stage_comparator](doc/two_stage_comparator_layout.png)
 
@@ -375,8 +380,9 @@ the converter's benches, took 85 min 22 s beside other simulations and failed: t
 low-supply bench of the resized comparator ran out of its 30 minutes, the drawn switch
 raised hold_droop and switch_device_voltage above their rows, and a fast_hot mismatch sample
 of the resized comparator failed the model's SNDR row. A run of d585a8e, with the switch's
-schematic back, failed on that sample again, so the comparator before the resizing is back
-as well. The earlier clean-clone runs, with fewer
+schematic back, failed on that sample again, so the comparator before the resizing came back
+until that sample's offset was traced to the simulator's step at the comparator's reset
+(`doc/design_notes.rst`). A run of 2111efd, with that comparator, passed in 35 min 37 s. The earlier clean-clone runs, with fewer
 benches, took 29 min 50 s to 40 min 48 s. Every run since the logic's power and the model at
 speed came in is above our aim of 30 minutes, so `signoff/pending` keeps it as an open item.
 `doc/design_notes.rst` has what was tried.

@@ -91,8 +91,16 @@ model bench and both agreement benches call it.
 - `comparator.sp` finds the trip point at 0.5, 0.25 and 0 V common mode by a successive
   approximation of 14 cycles, and the integration time of each.
 - `comparator_noise.sp` writes the input noise density of a static copy biased as in its
-  integration phase. The rms noise is the density weighted with sinc^2(f * tint). It is an
-  estimate from .noise, because ngspice has no periodic noise analysis.
+  integration phase, and the latch's noise density at fp/fn from a second copy held at its
+  balance point. A transient of the same comparator reads, at each common mode, the first
+  stage's gain at the instant fp/fn reach the latch's threshold and the window from there to
+  the decision. The first stage's rms noise is its density weighted with sinc^2(f * tint),
+  the latch's is its density weighted over that window and divided by the gain, and the
+  model takes the root sum of squares of the two. It is an estimate from .noise, because
+  ngspice has no periodic noise analysis. At fast_hot with no mismatch sample the model
+  takes 373.6, 381.2 and 392.5 uV at 0.5, 0.25 and 0 V, where the comparator bench's
+  `comparator_noise` row reads 392.8 uV (`signoff sim` of the commit that resized the
+  comparator).
 - `leakage.sp` sweeps one switch in hold over input and output voltages from 0 to 1.0 V.
 - `sampling.sp` holds the same analog core, with TRACK_B rising in 0.2 ns into the kit's
   inverter as the logic drives it, and 1 kOhm sources. Each input level of 0 to 1.0 V is
@@ -120,7 +128,9 @@ it is read at the five levels.
 | `sigma_inl_dem_min_lsb`, `_max_lsb`, `_std_lsb` | LSB | smallest, largest and standard deviation of the 50 runs' own sigma INL, shuffled |
 | `sigma_inl_fixed_min_lsb`, `_max_lsb`, `_std_lsb` | LSB | the same with DEM_EN low |
 | `offset_*_mv` | mV | comparator offset as the model adds it |
-| `noise_*_uv_estimate` | uV | comparator noise, estimate from .noise |
+| `noise_*_uv_estimate` | uV | comparator noise of both stages, estimate from .noise |
+| `noise_second_*_uv_estimate` | uV | the latch's share of it, referred to the input |
+| `gain_*` | | first stage's gain at the decision |
 | `parasitic_p_ff`, `parasitic_n_ff` | fF | mean parasitic over 0 to 1.0 V, as a differential step sees it |
 | `coupling_p_ff`, `coupling_n_ff` | fF | coupling between the plates |
 | `cu_p_ff`, `cu_n_ff` | fF | mean Cu of the units |
@@ -137,8 +147,8 @@ it is read at the five levels.
 
 The SNDR is the tone's bin against every other bin but DC, with the fs/2 bin counted once,
 since it stands for one frequency where the others stand for two. The comparator noise in
-every SNDR and INL figure is the estimate from .noise, which errs
-high because the noise copy's reset switches conduct. The INL rows run only without a
+every SNDR and INL figure is the estimate of both stages from .noise, which errs
+high because the first stage's noise copy sinks its current in the reset switches. The INL rows run only without a
 mismatch sample, since the sampled runs judge SNDR alone.
 Each code-density run is a ramp of 272,000 frames from -1.0 to +1.0 V, a mean of at least 256 hits a
 code. INL is the end-point INL of each code's upper transition, and the sigma is pooled
