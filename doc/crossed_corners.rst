@@ -375,13 +375,14 @@ largest changes are:
 - switch energy at fast_hot, 0.186 pJ a frame with VDDD low against 0.178 pJ tied (4.5 %)
 
 The comparator resized for the noise of both stages (commit e972481 of branch
-comparator-resize, the same circuit as the one signed off now) was run through the same split with ``CROSSED_JOBS=1 crossed/run.sh split comparator``. Its
-noise counts both stages. It read 277.2, 277.1 and 277.3 uV, 32.37 ns and 0.107 pJ at
-slow_cold tied, with VDDD high and with VDDD low, and 392.8, 392.6 and 393.3 uV, 9.56 ns and
-0.189 pJ at fast_hot, with no sequence error, so a 50 mV split moved none of its figures by
-more than 0.2 %. The comparator bench now also paces the reset phase, and with that it
-gives the same tied figures (277.2 uV and 32.37 ns at slow_cold, 392.8 uV at fast_hot, in a
-``signoff sim`` of the commit that landed the resizing).
+comparator-resize, the same circuit as the one signed off now) was run through the same
+split with ``CROSSED_JOBS=1 crossed/run.sh split comparator``. Its noise counts both stages.
+It read 277.2, 277.1 and 277.3 uV, 32.37 ns and 0.107 pJ at slow_cold tied, with VDDD high
+and with VDDD low, and 392.8, 392.6 and 393.3 uV, 9.56 ns and 0.189 pJ at fast_hot, with no
+sequence error, so a 50 mV split moved none of its figures by more than 0.2 %. The
+comparator bench now also paces the reset phase, and with that it gives the same tied
+figures (277.2 uV and 32.37 ns at slow_cold, 392.8 uV at fast_hot, in a ``signoff sim`` of
+the commit that landed the resizing).
 
 Note that the comparator bench's noise copy takes CLK from an ideal source at its bias point,
 so VDDD reaches the noise estimate only through the load buffers on its outputs. The bench

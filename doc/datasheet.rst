@@ -286,8 +286,9 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 comparator noise is an estimate from .noise at the DC points of its integration phase, the
 worst of 0.5, 0.25 and 0 V common mode. It counts both stages, the latch's referred to the
 input through the first stage's gain at the decision, which a transient of the same bench
-measures. The model takes the same sum at each corner and common mode. A row marked "not
-run" has no figure in the run named below, and stands in the project's pending list.
+measures. The model takes the same sum at each corner and common mode, 392.5 uV at 0 V and
+fast_hot with no mismatch sample in the run named below. A row marked "not run" has no
+figure in that run, and stands in the project's pending list.
 
 .. include:: datasheet_results.rst
 

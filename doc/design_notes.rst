@@ -146,16 +146,18 @@ Run time
   of that work, so every other bench, the block runs of 25 model characterisations, the
   build and the faults would have to fit in the other 5. The item stays open in
   ``signoff/pending`` with its best time.
-- **The resized comparator of branch comparator-resize lengthened the whole-circuit runs by
-  a third to a half.** Its first stage
-  now integrates for about 10 ns before the latch fires, against about 3 ns before, and the
-  step guard held the step near 100 ps for all of it. The ramp at tt took 28,755 time
-  points against 19,796, and the function run at tt 42,758 against 31,731. The guard's
-  first window now opens only once a first-stage output has risen to 8 % of VDDA, a third
-  of the way to the latch's threshold, because the integration before that is smooth. The
-  ramp at tt then took 23,915 points with the same sixteen codes and no wrong decision
-  (``signoff sim`` runs of that branch). The signed-off comparator keeps the guard as it
-  was, because the narrower window was not run with it.
+- **The resized comparator lengthened the whole-circuit runs by a third to a half.** Its
+  first stage now integrates for about 10 ns before the latch fires, against about 3 ns
+  before, and the step guard held the step near 100 ps for all of it. The ramp at tt
+  took 28,755 time points against 19,796, and the function run at tt 42,758 against
+  31,731. The guard's first window now opens only once a first-stage output has risen to
+  8 % of VDDA, a third of the way to the latch's threshold, because the integration
+  before that is smooth. The ramp at tt then took 23,915 points with the same sixteen
+  codes and no wrong decision (``signoff sim`` runs of that branch). That window came to
+  the main line with the resized comparator. With eight runs side by side, the ramp then
+  took 237 s at tt and 208 s at fast_hot against 190 s and 181 s with the comparator
+  before, and opening the window at 12 or 16 % of VDDA gave the same codes and saved
+  under 8 %.
 - **The drawn switch costs the whole-circuit runs little.** Side by side on the same
   machine, the function run at tt took 9 min 0 s on the switch's schematic and 9 min 8 s
   on its extraction (31,279 and 31,731 time points), with 73 extracted capacitors in each

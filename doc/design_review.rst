@@ -237,9 +237,9 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - Partly built. Settling and D8 settling are read by tested post scripts
        (``benches/settling.py``, ``benches/d8.py``), and the D8 band crossing is
        interpolated. The switch's and the comparator's own rows are read by
-       ``benches/switch_alone.py`` and ``benches/comparator_alone.py``. The offset search,
-       the noise integration and the droop's scaling have tested post scripts on branch
-       comparator-resize, and move with R9, R13 and R15.
+       ``benches/switch_alone.py`` and ``benches/comparator_alone.py``, and the offset search
+       and the noise of both stages by ``benches/comparator.py``. The droop's scaling has a
+       tested post script on branch comparator-resize only.
    * - R24
      - The comparator's sequence rows connect the plates through behavioural conductances,
        so the bench's source is not the real switch and array.

@@ -50,9 +50,10 @@ hold phase, the CDAC drivers are inverters, and VREF comes from outside the macr
 
 ## Results
 
-The figures come from the `.ci/run` of commit 450cd3b on a clean clone, which ran `signoff
-run` on `signoff/clearshuffle.toml`, `signoff/cdac_side.toml`,
-`signoff/comparator_low_supply.toml` and `signoff/function_corners.toml`. The last three
+The figures come from the `.ci/run` of commit 26a3895 on a clean clone, which ran `signoff
+run` on every configuration in `signoff/`, among them `signoff/clearshuffle.toml`,
+`signoff/cdac_side.toml`, `signoff/comparator_low_supply.toml` and
+`signoff/function_corners.toml`. The last three
 ended SIGNOFF PASS and the converter's configuration SIGNOFF OPEN, because its two logic
 power rows are missed and stand in `signoff/pending`. Every bench that holds cdac_side (the
 whole-circuit benches, agreement, cdac, settling, droop and array) simulates its drawn
@@ -61,25 +62,24 @@ comparator benches simulate the xschem schematics. The model rows come from the 
 model with parameters from block runs on the extracted array at the same corner and sample,
 and their comparator noise is the estimate of both stages from .noise. signoff labels every row of a
 configuration of kind models "schematic" in its own tables, although the run folders'
-netlists hold the extracted array. A second clean-clone run, of a08e0bd, gave the same
-value for every row of every configuration. The datasheet
+netlists hold the extracted array. The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) has the same figures with every row's corner.
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Ramp code error, 16 points, after offset and gain fit | ≤ 2 LSB | 0.584 / 0.471 / 0.004 | tt / slow_cold / fast_hot | extracted | met |
-| Ramp code error with mismatch, 5 samples | ≤ 2 LSB | 0.507, 0.511, 0.530, 0.507, 0.948 | tt | extracted | met |
-| Function code error, 8 ramp and 16 sine frames | ≤ 2 LSB | 0.633 (ramp 0.416, sine 0.633) | tt | extracted | met |
+| Ramp code error, 16 points, after offset and gain fit | ≤ 2 LSB | 0.589 / 0.471 / 0.004 | tt / slow_cold / fast_hot | extracted | met |
+| Ramp code error with mismatch, 5 samples | ≤ 2 LSB | 0.846, 0.750, 0.511, 0.629, 0.511 | tt | extracted | met |
+| Function code error, 8 ramp and 16 sine frames | ≤ 2 LSB | 0.899 | tt | extracted | met |
 | Settling of a full-scale step in a 1 us track | ≤ 0.5 LSB | 0.0039 | slow_cold | extracted | met |
 | Hold droop over one conversion | ≤ 0.5 LSB | 0.379 | fast_hot | extracted | met |
-| Analog power at 250 kS/s | ≤ 6 uW | 1.048 | tt | extracted | met |
-| Analog power at 2 kS/s | ≤ 150 nW | 10.68 | tt | extracted | met |
+| Analog power at 250 kS/s | ≤ 6 uW | 0.845 | tt | extracted | met |
+| Analog power at 2 kS/s | ≤ 150 nW | 9.61 | tt | extracted | met |
 | ECG code error, against the fit of the PPG frames | ≤ 2 LSB | 0.300 | tt | extracted | met |
-| Model SNDR near Nyquist at 250 kS/s, -1 dBFS, 3 samples a corner | ≥ 56 dB | 57.74 | fast_hot sample 1 | model | met |
-| Model sigma INL with shuffling, 1 % unit mismatch, 50 runs | ≤ 0.2 LSB | 0.146 / 0.118 / 0.143 | tt / slow_cold / fast_hot | model | met |
-| Sigma INL with shuffling over sigma INL without | ≤ 0.5 | 0.418 / 0.383 / 0.386 | tt / slow_cold / fast_hot | model | met |
-| Largest code difference, model against transistors, 16-point ramp | ≤ 1 LSB | 1 / 0 / 0 | tt / slow_cold / fast_hot | extracted and model | met |
-| Stretch: model SNDR at 2 kS/s and 70 C | ≥ 57 dB | 57.95 | fast_hot | model | met (gates nothing) |
+| Model SNDR near Nyquist at 250 kS/s, -1 dBFS, 3 samples a corner | ≥ 56 dB | 57.86 | fast_hot sample 1 | model | met |
+| Model sigma INL with shuffling, 1 % unit mismatch, 50 runs | ≤ 0.2 LSB | 0.145 / 0.119 / 0.141 | tt / slow_cold / fast_hot | model | met |
+| Sigma INL with shuffling over sigma INL without | ≤ 0.5 | 0.417 / 0.384 / 0.384 | tt / slow_cold / fast_hot | model | met |
+| Largest code difference, model against transistors, 16-point ramp | ≤ 1 LSB | 0 / 0 / 0 | tt / slow_cold / fast_hot | extracted and model | met |
+| Stretch: model SNDR at 2 kS/s and 70 C | ≥ 57 dB | 58.24 | fast_hot | model | met (gates nothing) |
 | Failed checks of the logic testbench | 0 | 0 | | RTL in the ideal model | met |
 | Unknown outputs after reset in Icarus | 0 | 0 | | RTL | met |
 | Violations after detailed routing | 0 | 0 | | routed netlist | met |
@@ -95,18 +95,18 @@ Own rows added with the logic's clocking and the model's sampling instant:
 | Logic power at 2 kS/s, stock report_power at typical | ≤ 1 uW | 1.519 | routed netlist, gate-level activity | missed, pending |
 
 The function bench also runs at slow_cold and fast_hot, in `signoff/function_corners.toml`,
-where it gives 0.763 and 0.691 LSB with no wrong decision. The locked row judges its code
-error at typical only. The model's figures at tt are 58.15 to 58.74 dB over the three
-samples (58.58 dB without mismatch, with the tone at -1 dBFS of the 1.970 Vpp that the
-block runs give). Its unshuffled sigma INL is 0.349 LSB, and over the 50 runs the sigma INL
-of a single run lies between 0.108 and 0.191 LSB shuffled (standard deviation 0.015) and
-between 0.175 and 0.505 LSB unshuffled (0.073), so the draws move the pooled shuffled figure
-little. The model and the transistors differ by one code in two of the sixteen ramp frames at
-tt and in none of the five frames of the 250 kS/s sine. The block runs at tt put the
+where it gives 0.679 and 0.596 LSB with no wrong decision. The locked row judges its code
+error at typical only. The model's figures at tt are 58.49 to 59.03 dB over the three
+samples (58.88 dB without mismatch, with the tone at -1 dBFS of the 1.970 Vpp that the
+block runs give). Its unshuffled sigma INL is 0.348 LSB, and over the 50 runs the sigma INL
+of a single run lies between 0.110 and 0.186 LSB shuffled (standard deviation 0.015) and
+between 0.173 and 0.502 LSB unshuffled (0.072), so the draws move the pooled shuffled figure
+little. The model and the transistors give the same code in all sixteen ramp frames at
+every corner and in all five frames of the 250 kS/s sine. The block runs at tt put the
 sampling instant 0.26 ns ahead of the first-order track lag after TRACK_B, with a spread of
 0.62 ns over the input range. The PPG frames of the ECG run leave 0.600 LSB after their own
 fit, and the 250 kS/s sine 0.365 LSB after its sine fit. The input full
-scale, from the ramp fit's gain on the extracted array, is 1.970, 1.972 and 1.967 Vpp
+scale, from the ramp fit's gain on the extracted array, is 1.969, 1.972 and 1.967 Vpp
 differential at tt, slow_cold and fast_hot, against 2.0 Vpp with no top-plate parasitic.
 
 | Budget | Limit | Worst | Corner | Source |
@@ -114,16 +114,17 @@ differential at tt, slow_cold and fast_hot, against 2.0 Vpp with no top-plate pa
 | Switch on resistance, 0 to 1.0 V | ≤ 2 kOhm | 1.76 | slow_cold | schematic |
 | Switch off leakage, 1.0 V across | ≤ 0.3 nA | 0.237 | fast_hot | schematic |
 | Largest voltage across any switch device pair | ≤ 1.5 V | 1.41 | fast_hot | schematic |
-| Comparator noise, .noise estimate, worst common mode | ≤ 450 uV | 439.6 | fast_hot | schematic |
-| Comparator decision of 0.49 mV | ≤ 100 ns | 6.9 | slow_cold | schematic |
-| Comparator energy per decision | ≤ 0.3 pJ | 0.279 | fast_hot | schematic |
-| Comparator offset sigma at 0 V common mode, 5 samples | ≤ 5 mV | 2.45 | tt | schematic |
-| Comparator offset change from 0.5 V to 0 V, 5 samples | ≤ 1.95 mV | 0.91 | tt | schematic |
+| Comparator noise of both stages, .noise estimate, worst common mode | ≤ 450 uV | 392.8 | fast_hot | schematic |
+| Comparator decision of 0.49 mV | ≤ 100 ns | 32.4 | slow_cold | schematic |
+| Comparator energy per decision | ≤ 0.3 pJ | 0.189 | fast_hot | schematic |
+| Comparator offset sigma at 0 V common mode, 5 samples | ≤ 5 mV | 1.82 | tt | schematic |
+| Comparator offset, largest change between 0.5, 0.25 and 0 V, 5 samples | ≤ 1.95 mV | 0.24 | tt | schematic |
 | Comparator wrong decisions in its SAR-sequence test | 0 | 0 | every corner | schematic |
-| Comparator noise at 1.08 V and 70 C, .noise estimate | ≤ 450 uV | 440.0 | fast_hot_low | schematic |
+| Comparator noise of both stages at 1.08 V and 70 C, .noise estimate | ≤ 450 uV | 411.8 | fast_hot_low | schematic |
 | CDAC D8 settling to 0.1 LSB | ≤ 50 ns | 9.3 | slow_cold | extracted |
 | Top-plate parasitic beyond the array | ≤ 60 fF | 55.5 | every corner | extracted |
 | Array alone, D8 settling with a 30 fF load | ≤ 50 ns | 9.32 | slow_cold | extracted |
+| Difference of the two top-plate capacitances | ≤ 0.8 fF | 0.0125 | fast_hot | model block runs, extracted array |
 
 The low-supply comparator row comes from `signoff/comparator_low_supply.toml`, which keeps
 two crossed corners (a hot die on a 1.08 V supply) that first missed the noise row. The
@@ -134,10 +135,10 @@ Every whole-circuit run checks its own decisions. Its post script compares each
 comparator decision with the sign of the held top-plate difference at the comparator
 clock's rise and prints `wrong_decisions`, the count that disagrees by more than 0.5 mV.
 It is 0 in the ramp and function runs at every corner and in both power runs, which own
-rows hold. In the mismatch samples the comparator offset moves the threshold, so 16 to 26
-decisions of each sample go against the held difference. There every decision must
+rows hold. In the mismatch samples the comparator offset moves the threshold, so up to 17
+decisions of a sample go against the held difference. There every decision must
 instead follow one threshold fitted to the run (`unexplained_decisions`, 0 in all five
-samples, with thresholds from -5.62 to +2.51 mV). A step guard in `benches/harness.spice`
+samples, with thresholds from -1.67 to +2.98 mV). A step guard in `benches/harness.spice`
 makes this hold: it bounds the simulator's time step while the comparator evaluates, and
 again while a large input's lagging first-stage output rises after the decision, since
 longer steps resolve or flip the latch the wrong way (`doc/design_notes.rst` has the runs).
@@ -152,7 +153,7 @@ PPG frames of the same run, so an error in the ECG frame is not diluted by them.
 
 The macro's power is the sum of the analog supplies (VDDA and VREF), the interface cells on
 VDDD, and the logic. The specification's rows hold the analog part. Every figure below is at
-tt and 27 C from the `.ci/run` of commit 450cd3b. The analog and interface figures come from
+tt and 27 C from the `.ci/run` of commit 26a3895. The analog and interface figures come from
 the whole-circuit runs power_ppg and power_ecg on transistors with the extracted array. The
 logic figure is OpenROAD's stock report_power at the typical Liberty on the routed netlist,
 with the activity of its gate-level simulation, which errs high (7.31 and 1.17 uW with each
@@ -160,14 +161,14 @@ flip-flop's default power group limited to the states that nothing else covers).
 
 | Part | 250 kS/s (PPG) | 2 kS/s (ECG) | Source |
 |---|---|---|---|
-| Analog, VDDA and VREF | 1.048 uW | 10.68 nW | transistors, extracted array |
-| Interface cells, VDDD | 0.133 uW | 5.24 nW | transistors, extracted array |
+| Analog, VDDA and VREF | 0.845 uW | 9.61 nW | transistors, extracted array |
+| Interface cells, VDDD | 0.123 uW | 5.17 nW | transistors, extracted array |
 | Logic | 8.757 uW | 1.519 uW | routed netlist, stock report_power |
-| Total | 9.94 uW | 1.53 uW | |
+| Total | 9.73 uW | 1.53 uW | |
 
-With the model's SNDR at tt (58.58 dB at 250 kS/s and 58.55 dB at 2 kS/s, -1 dBFS near
-Nyquist, no mismatch sample), the Walden figure P/(2^ENOB fs) is 6.81 fJ per conversion step
-at 250 kS/s and 11.5 fJ at 2 kS/s without the logic, and 57.3 fJ and 1110 fJ with it. The
+With the model's SNDR at tt (58.88 dB at 250 kS/s and 58.89 dB at 2 kS/s, -1 dBFS near
+Nyquist, no mismatch sample), the Walden figure P/(2^ENOB fs) is 5.39 fJ per conversion step
+at 250 kS/s and 10.3 fJ at 2 kS/s without the logic, and 54.2 fJ and 1070 fJ with it. The
 logic dominates in both modes, and at 2 kS/s its ripple prescaler alone draws 0.91 uW
 (stock), so both logic rows stay open in `signoff/pending`.
 
@@ -188,8 +189,8 @@ the comparator's trip point and .noise estimate of both stages at 0.5, 0.25 and 
 and the sampling network's instant and on resistance at five input levels), then runs the
 model in Verilator. The latch's noise is referred to the input through the first stage's
 gain at the decision, which the noise deck reads in a transient, so at fast_hot with no
-mismatch sample the model takes 392.5 uV at 0 V common mode (`signoff sim` of the commit
-that resized the comparator). Its SNDR tone is -1 dBFS of the full scale that the block runs give.
+mismatch sample the model takes 392.5 uV at 0 V common mode (`.ci/run` of commit 26a3895).
+Its SNDR tone is -1 dBFS of the full scale that the block runs give.
 The model holds the source at the measured sampling instant after TRACK_B, with the track
 lag of the 1 kOhm source and the switch, so it agrees with the transistors at speed as
 well as on held levels. The `agreement` bench runs the 16-point ramp on transistors and in
@@ -382,7 +383,11 @@ raised hold_droop and switch_device_voltage above their rows, and a fast_hot mis
 of the resized comparator failed the model's SNDR row. A run of d585a8e, with the switch's
 schematic back, failed on that sample again, so the comparator before the resizing came back
 until that sample's offset was traced to the simulator's step at the comparator's reset
-(`doc/design_notes.rst`). A run of 2111efd, with that comparator, passed in 35 min 37 s. The earlier clean-clone runs, with fewer
+(`doc/design_notes.rst`). A run of 2111efd, with that comparator, passed in 35 min 37 s.
+A run of 26a3895, with the resized comparator and its repaired decks, passed in 23 min 21 s
+and 155 CPU minutes. The machine was faster that day: the 16-frame ramp at tt of the
+comparator before the resizing took 3 min 10 s with eight runs side by side, against
+5 min 27 s alone in the table, and that of the resized comparator 3 min 57 s. The earlier clean-clone runs, with fewer
 benches, took 29 min 50 s to 40 min 48 s. Every run since the logic's power and the model at
 speed came in is above our aim of 30 minutes, so `signoff/pending` keeps it as an open item.
 `doc/design_notes.rst` has what was tried.
