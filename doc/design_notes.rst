@@ -144,8 +144,10 @@ Run time
   flipped), and a cached array total in the model (more instructions under Verilator's
   scheduling, not fewer). The whole-circuit and INL runs alone come to about 25 minutes
   of that work, so every other bench, the block runs of 25 model characterisations, the
-  build and the faults would have to fit in the other 5. The item stays open in
-  ``signoff/pending`` with its best time.
+  build and the faults would have to fit in the other 5. The clean-clone runs of 26a3895
+  and 338d636 took 23 min 21 s and 23 min 57 s (155 and 162 CPU minutes) on a day when a
+  single ramp took about 40 % less time than before, so the item left ``signoff/pending``
+  by its own rule of two consecutive runs inside 30 minutes, with no less work in a run.
 - **The resized comparator lengthened the whole-circuit runs by a third to a half.** Its
   first stage now integrates for about 10 ns before the latch fires, against about 3 ns
   before, and the step guard held the step near 100 ps for all of it. The ramp at tt

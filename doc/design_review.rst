@@ -220,7 +220,8 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - medium
      - The split supply runs outside CI, and the agreement at speed reuses the power_ppg
        run instead of a second transistor run.
-     - The CI times recorded in the README, and the open item ``ci_time``.
+     - The CI times recorded in the README. The clean-clone runs of 26a3895 and 338d636
+       took 23 min 21 s and 23 min 57 s.
    * - R22
      - The comparator cell is a two-stage design named strongarm_comparator, and its
        departure from the specification's single StrongARM is not stated.

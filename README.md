@@ -387,9 +387,12 @@ until that sample's offset was traced to the simulator's step at the comparator'
 A run of 26a3895, with the resized comparator and its repaired decks, passed in 23 min 21 s
 and 155 CPU minutes. The machine was faster that day: the 16-frame ramp at tt of the
 comparator before the resizing took 3 min 10 s with eight runs side by side, against
-5 min 27 s alone in the table, and that of the resized comparator 3 min 57 s. The earlier clean-clone runs, with fewer
-benches, took 29 min 50 s to 40 min 48 s. Every run since the logic's power and the model at
-speed came in is above our aim of 30 minutes, so `signoff/pending` keeps it as an open item.
+5 min 27 s alone in the table, and that of the resized comparator 3 min 57 s. The next run,
+of 338d636, gave the same figures in 23 min 57 s and 162 CPU minutes. These two are the
+first consecutive runs inside our aim of 30 minutes since the logic's power and the model
+at speed came in, so the item has left `signoff/pending`, but the work in a run did not
+shrink, and a day as slow as the earlier ones would take it above 30 minutes again. The
+earlier clean-clone runs, with fewer benches, took 29 min 50 s to 40 min 48 s.
 `doc/design_notes.rst` has what was tried.
 
 ## Files
