@@ -537,7 +537,7 @@ Model
   the switch's logic sat at mid-rail. In fast_hot mismatch sample 3 with the resized
   comparator the deck stopped there with "timestep too small" on node vref. Each hold
   now ends in a 0.2 ns edge after 200 ns, and the held levels of that sample moved by up
-  to 0.23 mV.
+  to 0.23 mV (the deck that signoff wrote, rerun alone before and after the fix).
 - **Toggling every driver at three common modes took 207 s.** The CDAC deck instead walks
   both plates down from 1.0 V in the order of a conversion, one group at a time, and
   puts a known charge on each plate at five levels. The cap_cmim model is linear, so a
