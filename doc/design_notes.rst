@@ -387,6 +387,12 @@ Layout
   and OUT on Metal2. Its Metal2 at the output via also runs 0.05 um further for M2.c1.
 - **D1 and D0 came out 2 um wide.** The kit's cap_cmim generator clamps w and l to its
   2 um default minimum. The script passes a minimum of 1.14 um, the MIM.a rule.
+- **The centre slot's Metal5 plates broke rule M5.e.** D1, D0 and the dummy capacitor were
+  placed for the 0.21 um space of M5.b, but their plates are 2.76 um wide and face each
+  other over 2.76 um, where M5.e asks 0.24 um. On a small test layout the kit's DRC deck
+  reported M5.e between a wide and a narrow line but not between two wide plates, and
+  signoff passed these.
+  The three now stand 0.24 um apart and 0.335 um from the next slots' plates.
 - **LVS found a pnp instead of 35 PMOS.** Magic's GDS reader takes an NWell under
   2.28 um tall as a pnp area. The drivers' well is now 2.45 um tall.
 - **The top plate's straps loaded some units more than others.** TopMetal1 spines over

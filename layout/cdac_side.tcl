@@ -131,11 +131,14 @@ lappend cells [list cd3a unit BD3 8 4 0 0 5]
 lappend cells [list cd3b unit BD3 7 3 0 0 4]
 lappend cells [list cd2 unit BD2 7 4 0 0 5]
 
-# The centre slot holds D1 below D0 and the 1 Cu dummy. Their Metal5 plates fill the slot
-# up to the plate spacing, and each reaches its own track.
-lappend cells [list cd1 half BD1 8 3 0 -1.485 4]
-lappend cells [list cd0 quarter BD0 8 3 -1.485 1.485 0]
-lappend cells [list cdummy quarter VSS 8 3 1.485 1.485 9]
+# The centre slot holds D1 below D0 and the 1 Cu dummy, each reaching its own track.
+# Their Metal5 plates are 2.76 um wide, so they stand 0.24 um apart, the space of wide
+# Metal5 lines (rule M5.e), and 0.335 um from the plates of the next slots.
+set centre_offset 1.5
+set minus_offset [expr {-$centre_offset}]
+lappend cells [list cd1 half BD1 8 3 0 $minus_offset 4]
+lappend cells [list cd0 quarter BD0 8 3 $minus_offset $centre_offset 0]
+lappend cells [list cdummy quarter VSS 8 3 $centre_offset $centre_offset 9]
 
 foreach entry $cells {
     lassign $entry name kind net column row dx dy track
@@ -192,9 +195,10 @@ foreach column {3 12} {
 set exit_x [slot_x 3]
 set cell_top [expr {$top + $pitch / 2.0}]
 rect m7 [expr {$exit_x - 1.0}] [slot_y 7] [expr {$exit_x + 1.0}] $cell_top
-# The TopMetal1 pads of D0 and the dummy are 1.33 um apart, below the 1.64 um notch rule,
-# so one piece covers both.
-rect m6 [expr {[slot_x 8] - 2.305}] [expr {[slot_y 3] + 0.665}] [expr {[slot_x 8] + 2.305}] [expr {[slot_y 3] + 2.305}]
+# The 1.64 um TopMetal1 pads of D0 and the dummy are 1.36 um apart, below the 1.64 um
+# notch rule, so one piece covers both.
+set pad_reach [expr {$centre_offset + 0.82}]
+rect m6 [expr {[slot_x 8] - $pad_reach}] [expr {[slot_y 3] + $centre_offset - 0.82}] [expr {[slot_x 8] + $pad_reach}] [expr {[slot_y 3] + $pad_reach}]
 
 # DRIVERS
 set driver_nets {}

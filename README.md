@@ -261,7 +261,10 @@ ring of 52 dummy cells on VSS surrounds the array. The bottom plates leave on Me
 to a Metal3 channel above the 35 hand-drawn cdac_driver inverters along the bottom edge,
 and the top plate runs on TopMetal1 straps and two TopMetal2 spines, away from the
 bottom-plate wires. The cell is 97.2 by 75.0 um (7290 um2). `signoff/cdac_side.toml`
-passes the kit's DRC deck, LVS and its D8 settling row at every corner.
+passes the kit's DRC deck, LVS and its D8 settling row at every corner. The three plates
+of the centre slot stand 0.24 um apart, the space of rule M5.e beside Metal5 wider than
+0.39 um. On a small test layout the kit's deck reported M5.e between a wide and a narrow
+line but not between two wide plates, so it does not guard that space here.
 
 ![cdac_side](doc/cdac_side_layout.png)
 
