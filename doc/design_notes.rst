@@ -148,6 +148,9 @@ Run time
   and 338d636 took 23 min 21 s and 23 min 57 s (155 and 162 CPU minutes) on a day when a
   single ramp took about 40 % less time than before, so the item left ``signoff/pending``
   by its own rule of two consecutive runs inside 30 minutes, with no less work in a run.
+  The clean-clone run of 694161c took 35 min 30 s and 238 CPU minutes with the same work
+  (the ramp at tt took 23,795 time points against 23,802 on db6dee5), because its eight
+  ramps took 11 to 13 minutes each side by side, so the item is open again.
 - **The resized comparator lengthened the whole-circuit runs by a third to a half.** Its
   first stage now integrates for about 10 ns before the latch fires, against about 3 ns
   before, and the step guard held the step near 100 ps for all of it. The ramp at tt

@@ -143,7 +143,7 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - The second stage's noise is referred through the first stage's gain at the decision
        and added, in the row and in the model.
      - Fixed. Counted so, 892.5 uV at fast_hot cut model SNDR to 54.9 dB. A weak-inversion
-       input pair now gives 392.8 uV and 57.86 dB. A reset-phase step that flipped the SR
+       input pair now gives 392.8 uV and 57.73 dB. A reset-phase step that flipped the SR
        latch had faked the earlier -23 mV offset. ``comparator_noise``, ``model_sndr``.
    * - R14
      - No wire load sits on any net between blocks, and nothing bounds the difference of
@@ -221,7 +221,8 @@ Open items are keys of ``signoff/pending``. Tests are in ``tests/``.
      - The split supply runs outside CI, and the agreement at speed reuses the power_ppg
        run instead of a second transistor run.
      - The CI times recorded in the README. The clean-clone runs of 26a3895 and 338d636
-       took 23 min 21 s and 23 min 57 s.
+       took 23 min 21 s and 23 min 57 s, and that of 694161c 35 min 30 s with the same
+       work, so ``ci_time`` is open in ``signoff/pending``.
    * - R22
      - The comparator cell is a two-stage design named strongarm_comparator, and its
        departure from the specification's single StrongARM is not stated.

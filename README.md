@@ -50,7 +50,7 @@ hold phase, the CDAC drivers are inverters, and VREF comes from outside the macr
 
 ## Results
 
-The figures come from the `.ci/run` of commit 26a3895 on a clean clone, which ran `signoff
+The figures come from the `.ci/run` of commit 694161c on a clean clone, which ran `signoff
 run` on every configuration in `signoff/`, among them `signoff/clearshuffle.toml`,
 `signoff/cdac_side.toml`, `signoff/comparator_low_supply.toml` and
 `signoff/function_corners.toml`. The last three
@@ -68,18 +68,18 @@ netlists hold the extracted array. The datasheet
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
 | Ramp code error, 16 points, after offset and gain fit | ≤ 2 LSB | 0.589 / 0.471 / 0.004 | tt / slow_cold / fast_hot | extracted | met |
-| Ramp code error with mismatch, 5 samples | ≤ 2 LSB | 0.846, 0.750, 0.511, 0.629, 0.511 | tt | extracted | met |
+| Ramp code error with mismatch, 5 samples | ≤ 2 LSB | 0.774, 0.875, 0.511, 0.604, 0.511 | tt | extracted | met |
 | Function code error, 8 ramp and 16 sine frames | ≤ 2 LSB | 0.899 | tt | extracted | met |
 | Settling of a full-scale step in a 1 us track | ≤ 0.5 LSB | 0.0039 | slow_cold | extracted | met |
 | Hold droop over one conversion | ≤ 0.5 LSB | 0.379 | fast_hot | extracted | met |
 | Analog power at 250 kS/s | ≤ 6 uW | 0.845 | tt | extracted | met |
 | Analog power at 2 kS/s | ≤ 150 nW | 9.61 | tt | extracted | met |
 | ECG code error, against the fit of the PPG frames | ≤ 2 LSB | 0.300 | tt | extracted | met |
-| Model SNDR near Nyquist at 250 kS/s, -1 dBFS, 3 samples a corner | ≥ 56 dB | 57.86 | fast_hot sample 1 | model | met |
-| Model sigma INL with shuffling, 1 % unit mismatch, 50 runs | ≤ 0.2 LSB | 0.145 / 0.119 / 0.141 | tt / slow_cold / fast_hot | model | met |
-| Sigma INL with shuffling over sigma INL without | ≤ 0.5 | 0.417 / 0.384 / 0.384 | tt / slow_cold / fast_hot | model | met |
-| Largest code difference, model against transistors, 16-point ramp | ≤ 1 LSB | 0 / 0 / 0 | tt / slow_cold / fast_hot | extracted and model | met |
-| Stretch: model SNDR at 2 kS/s and 70 C | ≥ 57 dB | 58.24 | fast_hot | model | met (gates nothing) |
+| Model SNDR near Nyquist at 250 kS/s, -1 dBFS, 3 samples a corner | ≥ 56 dB | 57.73 | fast_hot sample 2 | model | met |
+| Model sigma INL with shuffling, 1 % unit mismatch, 50 runs | ≤ 0.2 LSB | 0.147 / 0.110 / 0.142 | tt / slow_cold / fast_hot | model | met |
+| Sigma INL with shuffling over sigma INL without | ≤ 0.5 | 0.421 / 0.367 / 0.387 | tt / slow_cold / fast_hot | model | met |
+| Largest code difference, model against transistors, 16-point ramp | ≤ 1 LSB | 0 / 1 / 0 | tt / slow_cold / fast_hot | extracted and model | met |
+| Stretch: model SNDR at 2 kS/s and 70 C | ≥ 57 dB | 58.23 | fast_hot | model | met (gates nothing) |
 | Failed checks of the logic testbench | 0 | 0 | | RTL in the ideal model | met |
 | Unknown outputs after reset in Icarus | 0 | 0 | | RTL | met |
 | Violations after detailed routing | 0 | 0 | | routed netlist | met |
@@ -96,13 +96,14 @@ Own rows added with the logic's clocking and the model's sampling instant:
 
 The function bench also runs at slow_cold and fast_hot, in `signoff/function_corners.toml`,
 where it gives 0.679 and 0.596 LSB with no wrong decision. The locked row judges its code
-error at typical only. The model's figures at tt are 58.49 to 59.03 dB over the three
-samples (58.88 dB without mismatch, with the tone at -1 dBFS of the 1.970 Vpp that the
-block runs give). Its unshuffled sigma INL is 0.348 LSB, and over the 50 runs the sigma INL
-of a single run lies between 0.110 and 0.186 LSB shuffled (standard deviation 0.015) and
-between 0.173 and 0.502 LSB unshuffled (0.072), so the draws move the pooled shuffled figure
-little. The model and the transistors give the same code in all sixteen ramp frames at
-every corner and in all five frames of the 250 kS/s sine. The block runs at tt put the
+error at typical only. The model's figures at tt are 58.36 to 58.69 dB over the three
+samples (58.85 dB without mismatch, with the tone at -1 dBFS of the 1.970 Vpp that the
+block runs give). Its unshuffled sigma INL is 0.349 LSB, and over the 50 runs the sigma INL
+of a single run lies between 0.111 and 0.189 LSB shuffled (standard deviation 0.015) and
+between 0.174 and 0.504 LSB unshuffled (0.072), so the draws move the pooled shuffled figure
+little. The model and the transistors give the same code in all sixteen ramp frames at tt
+and fast_hot, in fifteen at slow_cold, where frame 7 reads 482 on transistors and 483 in
+the model, and in all five frames of the 250 kS/s sine. The block runs at tt put the
 sampling instant 0.26 ns ahead of the first-order track lag after TRACK_B, with a spread of
 0.62 ns over the input range. The PPG frames of the ECG run leave 0.600 LSB after their own
 fit, and the 250 kS/s sine 0.365 LSB after its sine fit. The input full
@@ -124,7 +125,7 @@ differential at tt, slow_cold and fast_hot, against 2.0 Vpp with no top-plate pa
 | CDAC D8 settling to 0.1 LSB | ≤ 50 ns | 9.3 | slow_cold | extracted |
 | Top-plate parasitic beyond the array | ≤ 60 fF | 55.5 | every corner | extracted |
 | Array alone, D8 settling with a 30 fF load | ≤ 50 ns | 9.32 | slow_cold | extracted |
-| Difference of the two top-plate capacitances | ≤ 0.8 fF | 0.0125 | fast_hot | model block runs, extracted array |
+| Difference of the two top-plate capacitances | ≤ 0.8 fF | 0.0073 | tt | model block runs, extracted array |
 
 The low-supply comparator row comes from `signoff/comparator_low_supply.toml`, which keeps
 two crossed corners (a hot die on a 1.08 V supply) that first missed the noise row. The
@@ -135,10 +136,10 @@ Every whole-circuit run checks its own decisions. Its post script compares each
 comparator decision with the sign of the held top-plate difference at the comparator
 clock's rise and prints `wrong_decisions`, the count that disagrees by more than 0.5 mV.
 It is 0 in the ramp and function runs at every corner and in both power runs, which own
-rows hold. In the mismatch samples the comparator offset moves the threshold, so up to 17
+rows hold. In the mismatch samples the comparator offset moves the threshold, so up to 16
 decisions of a sample go against the held difference. There every decision must
 instead follow one threshold fitted to the run (`unexplained_decisions`, 0 in all five
-samples, with thresholds from -1.67 to +2.98 mV). A step guard in `benches/harness.spice`
+samples, with thresholds from -1.80 to +2.85 mV). A step guard in `benches/harness.spice`
 makes this hold: it bounds the simulator's time step while the comparator evaluates, and
 again while a large input's lagging first-stage output rises after the decision, since
 longer steps resolve or flip the latch the wrong way (`doc/design_notes.rst` has the runs).
@@ -153,7 +154,7 @@ PPG frames of the same run, so an error in the ECG frame is not diluted by them.
 
 The macro's power is the sum of the analog supplies (VDDA and VREF), the interface cells on
 VDDD, and the logic. The specification's rows hold the analog part. Every figure below is at
-tt and 27 C from the `.ci/run` of commit 26a3895. The analog and interface figures come from
+tt and 27 C from the `.ci/run` of commit 694161c. The analog and interface figures come from
 the whole-circuit runs power_ppg and power_ecg on transistors with the extracted array. The
 logic figure is OpenROAD's stock report_power at the typical Liberty on the routed netlist,
 with the activity of its gate-level simulation, which errs high (7.31 and 1.17 uW with each
@@ -166,9 +167,9 @@ flip-flop's default power group limited to the states that nothing else covers).
 | Logic | 8.757 uW | 1.519 uW | routed netlist, stock report_power |
 | Total | 9.73 uW | 1.53 uW | |
 
-With the model's SNDR at tt (58.88 dB at 250 kS/s and 58.89 dB at 2 kS/s, -1 dBFS near
-Nyquist, no mismatch sample), the Walden figure P/(2^ENOB fs) is 5.39 fJ per conversion step
-at 250 kS/s and 10.3 fJ at 2 kS/s without the logic, and 54.2 fJ and 1070 fJ with it. The
+With the model's SNDR at tt (58.85 dB at 250 kS/s and 58.88 dB at 2 kS/s, -1 dBFS near
+Nyquist, no mismatch sample), the Walden figure P/(2^ENOB fs) is 5.41 fJ per conversion step
+at 250 kS/s and 10.3 fJ at 2 kS/s without the logic, and 54.3 fJ and 1070 fJ with it. The
 logic dominates in both modes, and at 2 kS/s its ripple prescaler alone draws 0.91 uW
 (stock), so both logic rows stay open in `signoff/pending`.
 
@@ -189,7 +190,7 @@ the comparator's trip point and .noise estimate of both stages at 0.5, 0.25 and 
 and the sampling network's instant and on resistance at five input levels), then runs the
 model in Verilator. The latch's noise is referred to the input through the first stage's
 gain at the decision, which the noise deck reads in a transient, so at fast_hot with no
-mismatch sample the model takes 392.5 uV at 0 V common mode (`.ci/run` of commit 26a3895).
+mismatch sample the model takes 392.5 uV at 0 V common mode (`.ci/run` of commit 694161c).
 Its SNDR tone is -1 dBFS of the full scale that the block runs give.
 The model holds the source at the measured sampling instant after TRACK_B, with the track
 lag of the 1 kOhm source and the switch, so it agrees with the transistors at speed as
@@ -393,8 +394,11 @@ comparator before the resizing took 3 min 10 s with eight runs side by side, aga
 5 min 27 s alone in the table, and that of the resized comparator 3 min 57 s. The next run,
 of 338d636, gave the same figures in 23 min 57 s and 162 CPU minutes. These two are the
 first consecutive runs inside our aim of 30 minutes since the logic's power and the model
-at speed came in, so the item has left `signoff/pending`, but the work in a run did not
-shrink, and a day as slow as the earlier ones would take it above 30 minutes again. The
+at speed came in, so the item left `signoff/pending` then, but the work in a run did not
+shrink. A run of 694161c, which moves three Metal5 plates of the array by 15 nm and
+does the same work (the ramp at tt took 23,795 time points against 23,802 before), passed in
+35 min 30 s and 238 CPU minutes, with its eight ramps taking 11 to 13 minutes each side by
+side, so the item is open in `signoff/pending` again. The
 earlier clean-clone runs, with fewer benches, took 29 min 50 s to 40 min 48 s.
 `doc/design_notes.rst` has what was tried.
 

@@ -99,7 +99,7 @@ model bench and both agreement benches call it.
   model takes the root sum of squares of the two. It is an estimate from .noise, because
   ngspice has no periodic noise analysis. At fast_hot with no mismatch sample the model
   takes 373.6, 381.2 and 392.5 uV at 0.5, 0.25 and 0 V, where the comparator bench's
-  `comparator_noise` row reads 392.8 uV (`.ci/run` of commit 26a3895 on a clean clone).
+  `comparator_noise` row reads 392.8 uV (`.ci/run` of commit 694161c on a clean clone).
 - `leakage.sp` sweeps one switch in hold over input and output voltages from 0 to 1.0 V.
 - `sampling.sp` holds the same analog core, with TRACK_B rising in 0.2 ns into the kit's
   inverter as the logic drives it, and 1 kOhm sources. Each input level of 0 to 1.0 V is
