@@ -195,10 +195,11 @@ foreach column {3 12} {
 set exit_x [slot_x 3]
 set cell_top [expr {$top + $pitch / 2.0}]
 rect m7 [expr {$exit_x - 1.0}] [slot_y 7] [expr {$exit_x + 1.0}] $cell_top
-# The 1.64 um TopMetal1 pads of D0 and the dummy are 1.36 um apart, below the 1.64 um
-# notch rule, so one piece covers both.
-set pad_reach [expr {$centre_offset + 0.82}]
-rect m6 [expr {[slot_x 8] - $pad_reach}] [expr {[slot_y 3] + $centre_offset - 0.82}] [expr {[slot_x 8] + $pad_reach}] [expr {[slot_y 3] + $pad_reach}]
+# The TopMetal1 pads of D0 and the dummy are 1.36 um apart, below the 1.64 um notch rule,
+# so one piece covers both.
+set half_pad 0.82           ;# the quarter cell's pad: 1.56 um MIM and 0.04 um each side
+set pad_reach [expr {$centre_offset + $half_pad}]
+rect m6 [expr {[slot_x 8] - $pad_reach}] [expr {[slot_y 3] + $centre_offset - $half_pad}] [expr {[slot_x 8] + $pad_reach}] [expr {[slot_y 3] + $pad_reach}]
 
 # DRIVERS
 set driver_nets {}
